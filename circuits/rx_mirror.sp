@@ -1,0 +1,39 @@
+* rx_mirror: cascoded PMOS mirror M to X, matched Y and X sinks
+.subckt rx_mirror M X Y PC NS NC VDD VSS
+
+* mirror, wide-swing cascode
+* gm/ID near 9 at 70 uA keeps the two devices' noise within budget
+* W=96 holds M 0.11 V above Y at 370 uA at ss_cold, W=80 left 0.09 V
+* L=1 with the cascode holds r_x above 2 MOhm, L=0.5 gave 0.3 MOhm
+xmir_in min M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=13.92 as=17.4 pd=2.32 ps=26.9
+xmir_out mout M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=13.92 as=17.4 pd=2.32 ps=26.9
+* wide so the cascode vdsat stays near 0.14 V inside the 0.4 V mirror VSG of ff_hot
+* L=1.5 lifts r_x to 1.3 MOhm at ss_hot, L=1 gave 1.1 MOhm
+* L=2 lifted r_x further but left a slow tail of 17 % in the pulse train
+xcas_in M pcas min VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=1.5 nf=48 ad=69.6 as=72.5 pd=13.92 ps=34.5
+xcas_out X pcas mout VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=1.5 nf=48 ad=69.6 as=72.5 pd=13.92 ps=34.5
+
+* cascode gate, one native VGS below M
+* a fixed cascode gate starved the mirror at 370 uA, where the cascode VSG grows by 0.17 V
+* following M lets the mirror VSD grow with its VSG, so M keeps its headroom at full scale
+* the follower VGS, near 0.2 V, splits the 0.4 V mirror VSG of ff_hot between mirror and cascode
+xcas_follow VDD M pcas VSS sky130_fd_pr__nfet_03v3_nvt w=12 l=0.7 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.2
+xcas_sink pcas PC pcss VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
+xcas_deg pcss VSS VSS sky130_fd_pr__res_high_po_1p41 l=21.2
+
+* Y and X sinks, 70 uA each, one gate line
+* 2.7 kOhm under each sink sets its noise near that of the resistor, 2.8 pA/rtHz at 125 C
+* a bare L=2 sink at the same headroom gave 5 pA/rtHz
+* the shared gate line's noise cancels at X
+xsink_y sy NS sry VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.7
+xsink_x sx NS srx VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.7
+xdeg_y sry VSS VSS sky130_fd_pr__res_high_po_1p41 l=10.6
+xdeg_x srx VSS VSS sky130_fd_pr__res_high_po_1p41 l=10.6
+xcsc_y Y NC sy VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.7
+xcsc_x X NC sx VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.7
+
+* wire estimates
+cwire_m M VSS 20f
+cwire_x X VSS 30f
+cwire_pcas pcas VSS 15f
+.ends rx_mirror

@@ -1,0 +1,296 @@
+"""Figures of merit from ngspice results."""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+class RawFileError(ValueError):
+    """An ngspice raw file that is empty, cut short or garbled."""
+
+
+@dataclass
+class Plot:
+    title: str
+    name: str
+    variables: list[str]
+    data: dict[str, np.ndarray]
+
+    def __getitem__(self, variable):
+        if variable not in self.data:
+            raise KeyError(f"{variable} is not in plot '{self.name}' (it holds {', '.join(self.variables)})")
+        return self.data[variable]
+
+    @property
+    def scale(self):
+        return self.data[self.variables[0]]
+
+
+# Raw files
+
+def read_raw(path):
+    """Every plot in an ngspice raw file, binary or ascii, as a list of Plot."""
+    path = Path(path)
+    content = path.read_bytes()
+    if not content.strip():
+        raise RawFileError(f"{path}: empty file")
+
+    plots = []
+    position = 0
+    while True:
+        position = _skip_blank_lines(content, position)
+        if position == len(content):
+            return plots
+        if not content.startswith(b"Title:", position):
+            raise RawFileError(f"{path}: expected 'Title:' at byte {position}")
+        plot, position = _read_plot(content, position, path)
+        plots.append(plot)
+
+
+def _skip_blank_lines(content, position):
+    while position < len(content) and content[position:position + 1] in (b"\n", b"\r", b" ", b"\t"):
+        position += 1
+    return position
+
+
+def _next_line(content, position, path):
+    end = content.find(b"\n", position)
+    if end < 0:
+        raise RawFileError(f"{path}: header cut short at byte {position}")
+    try:
+        return content[position:end].decode("utf-8").rstrip("\r"), end + 1
+    except UnicodeDecodeError:
+        raise RawFileError(f"{path}: garbled header at byte {position}") from None
+
+
+def _header_number(header, key, path):
+    if key not in header:
+        raise RawFileError(f"{path}: header has no '{key}' line")
+    try:
+        number = int(header[key])
+    except ValueError:
+        raise RawFileError(f"{path}: '{key}: {header[key]}' is not a count") from None
+    if number < 0:
+        raise RawFileError(f"{path}: '{key}' is negative")
+    return number
+
+
+def _read_plot(content, position, path):
+    header = {}
+    variables = []
+
+    # header lines up to Binary: or Values:
+    while True:
+        line, position = _next_line(content, position, path)
+        key, colon, value = line.partition(":")
+        if not colon:
+            raise RawFileError(f"{path}: garbled header line '{line[:40]}'")
+        key = key.strip()
+        if key in ("Binary", "Values"):
+            encoding = key
+            break
+        header[key] = value.strip()
+        if key == "Variables":
+            count = _header_number(header, "No. Variables", path)
+            for index in range(count):
+                line, position = _next_line(content, position, path)
+                words = line.split()
+                if len(words) < 3 or words[0] != str(index):
+                    raise RawFileError(f"{path}: garbled variable line '{line[:40]}'")
+                variables.append(words[1])
+
+    for required in ("Plotname", "Flags", "No. Variables", "No. Points", "Variables"):
+        if required not in header:
+            raise RawFileError(f"{path}: header has no '{required}' line")
+    flags = header["Flags"].lower().split()
+    if ("real" in flags) == ("complex" in flags):
+        raise RawFileError(f"{path}: flags '{header['Flags']}' are neither real nor complex")
+    is_complex = "complex" in flags
+    count = len(variables)
+    if count == 0:
+        raise RawFileError(f"{path}: plot '{header['Plotname']}' has no variables")
+    points = _header_number(header, "No. Points", path)
+
+    if encoding == "Binary":
+        values, position = _binary_values(content, position, points, count, is_complex, path)
+    else:
+        values, position = _ascii_values(content, position, points, count, is_complex, path)
+
+    data = {name: values[:, column] for column, name in enumerate(variables)}
+    if is_complex:
+        # ngspice writes the frequency scale as a complex number too
+        data[variables[0]] = data[variables[0]].real.copy()
+    return Plot(header.get("Title", ""), header["Plotname"], variables, data), position
+
+
+def _binary_values(content, position, points, count, is_complex, path):
+    width = 16 if is_complex else 8
+    size = points * count * width
+    available = len(content) - position
+    if available < size:
+        raise RawFileError(f"{path}: cut short, {available // (count * width)} of {points} points present")
+    numbers = np.frombuffer(content, dtype="<f8", count=size // 8, offset=position)
+    if is_complex:
+        values = (numbers[0::2] + 1j * numbers[1::2]).reshape(points, count)
+    else:
+        values = numbers.reshape(points, count).copy()
+    return values, position + size
+
+
+def _ascii_values(content, position, points, count, is_complex, path):
+    end = content.find(b"\nTitle:", position)
+    end = len(content) if end < 0 else end + 1
+    section = content[position:end]
+    if points and not section.endswith(b"\n"):
+        raise RawFileError(f"{path}: values cut short in the last line")
+
+    tokens = section.split()
+    needed = points * (count + 1)
+    if len(tokens) < needed:
+        raise RawFileError(f"{path}: cut short, {len(tokens) // (count + 1)} of {points} points present")
+    if len(tokens) > needed:
+        raise RawFileError(f"{path}: {len(tokens) - needed} values more than the header announces")
+
+    values = np.empty((points, count), dtype=complex if is_complex else float)
+    for point in range(points):
+        first = point * (count + 1)
+        try:
+            number = int(tokens[first])
+            for column in range(count):
+                token = tokens[first + 1 + column]
+                if is_complex:
+                    real, imaginary = token.split(b",")
+                    values[point, column] = complex(float(real), float(imaginary))
+                else:
+                    values[point, column] = float(token)
+        except ValueError:
+            raise RawFileError(f"{path}: garbled value at point {point}") from None
+        if number != point:
+            raise RawFileError(f"{path}: point {point} is numbered {number}")
+    return values, end
+
+
+# Frequency response
+
+def bandwidth_hz(freq, magnitude):
+    """Frequency where the linear magnitude first falls 3 dB below its value at the first point."""
+    freq = np.asarray(freq, dtype=float)
+    gain_db = 20 * np.log10(np.abs(np.asarray(magnitude)))
+    if freq.shape != gain_db.shape or freq.size < 2:
+        raise ValueError("frequency and magnitude must be equal-length arrays of two points or more")
+
+    # half-power point, so a single pole reads as its own frequency
+    target = gain_db[0] - 10 * math.log10(2)
+    below = np.flatnonzero(gain_db < target)
+    if below.size == 0:
+        raise ValueError(f"response never falls 3 dB below its low-frequency value up to {freq[-1]:.4g} Hz")
+
+    index = below[0]
+    fraction = (gain_db[index - 1] - target) / (gain_db[index - 1] - gain_db[index])
+    low, high = np.log10(freq[index - 1]), np.log10(freq[index])
+    return float(10 ** (low + fraction * (high - low)))
+
+
+def phase_margin_deg(freq, loop_gain):
+    """Phase margin in degrees at the first unity crossing of a complex loop gain."""
+    freq = np.asarray(freq, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if freq.shape != loop_gain.shape or freq.size < 2:
+        raise ValueError("frequency and loop gain must be equal-length arrays of two points or more")
+
+    # T is positive real at low frequency for negative feedback, so the margin is 180 + phase(T)
+    gain_db = 20 * np.log10(np.abs(loop_gain))
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    crossings = np.flatnonzero(np.sign(gain_db[:-1]) != np.sign(gain_db[1:]))
+    if crossings.size == 0:
+        raise ValueError("loop gain never crosses unity")
+
+    index = crossings[0]
+    fraction = gain_db[index] / (gain_db[index] - gain_db[index + 1])
+    return float(180 + phase[index] + fraction * (phase[index + 1] - phase[index]))
+
+
+# Transfer curves
+
+def linearity_pct(x, y):
+    """Largest deviation from the least-squares line, in percent of the line's span over x."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.size < 2:
+        raise ValueError("x and y must be equal-length arrays of two points or more")
+
+    slope, intercept = np.polyfit(x, y, 1)
+    span = abs(slope) * (x.max() - x.min())
+    if span == 0:
+        raise ValueError("fitted line has no span")
+    deviation = np.max(np.abs(y - (slope * x + intercept)))
+    return float(100 * deviation / span)
+
+
+# Corners
+
+def worst(values, sense):
+    """(corner, value) furthest on the failing side, where sense is the kind of limit ("min" or "max")."""
+    values = dict(values)
+    if not values:
+        raise ValueError("no corners given")
+    if sense not in ("min", "max"):
+        raise ValueError(f"sense must be 'min' or 'max', not {sense!r}")
+    for corner, value in values.items():
+        if math.isnan(value):
+            raise ValueError(f"figure at corner {corner} is not a number")
+
+    direction = 1 if sense == "min" else -1
+    corner = min(values, key=lambda name: (direction * values[name], name))
+    return corner, values[corner]
+
+
+# Transients
+
+def _integral(time, values):
+    return float(np.sum(np.diff(time) * (values[1:] + values[:-1]) / 2))
+
+
+def pulse_gain_ratio(time, vout, vbase, iin, rnominal):
+    """Output charge over input charge, relative to the nominal transimpedance."""
+    time = np.asarray(time, dtype=float)
+    output_charge = _integral(time, np.asarray(vout, dtype=float) - vbase)
+    input_charge = _integral(time, np.asarray(iin, dtype=float))
+    if input_charge == 0:
+        raise ValueError("input pulse carries no charge")
+    return output_charge / input_charge / rnominal
+
+
+def residual_pct(time, vout, vbase, peak_window, gap_end):
+    """Output above baseline at gap_end, in percent of the peak inside peak_window (start, stop)."""
+    time = np.asarray(time, dtype=float)
+    above = np.asarray(vout, dtype=float) - vbase
+    start, stop = peak_window
+    inside = (time >= start) & (time <= stop)
+    if start >= stop or not inside.any():
+        raise ValueError(f"peak window {peak_window} holds no samples")
+    if not time[0] <= gap_end <= time[-1]:
+        raise ValueError(f"gap end {gap_end} is outside the simulated time")
+
+    peak = above[inside].max()
+    if peak <= 0:
+        raise ValueError("output never rises above its baseline in the peak window")
+    return float(100 * np.interp(gap_end, time, above) / peak)
+
+
+def settle_time(time, v, tolerance):
+    """Last time v lies outside its final value plus or minus tolerance."""
+    time = np.asarray(time, dtype=float)
+    v = np.asarray(v, dtype=float)
+    error = v - v[-1]
+    outside = np.flatnonzero(np.abs(error) > tolerance)
+    if outside.size == 0:
+        return float(time[0])
+
+    # band edge between the last sample outside and the next one
+    index = outside[-1]
+    edge = math.copysign(tolerance, error[index])
+    fraction = (error[index] - edge) / (error[index] - error[index + 1])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))

@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""Transimpedance and whole-channel plots for the README, from fresh schematic runs."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from mamut_rx.measure import RawFileError, read_raw  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+OUT = ROOT / "doc" / "plots"
+RUNS = ROOT / "build" / "signoff" / "mamut_rx.sim.ac+channel" / "spec"
+
+
+def run():
+    command = ["signoff", "sim", "signoff/mamut_rx.toml", "ac", "channel", "--corner", ",".join(CORNERS),
+               "--samples", "0", "-j", "6"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        print(f"note: {' '.join(command)} exited with {done.returncode}", file=sys.stderr)
+
+
+def load(bench, corner, name):
+    path = RUNS / bench / corner / name
+    try:
+        return read_raw(path)[0]
+    except (OSError, RawFileError) as error:
+        sys.exit(f"plots: {error}")
+
+
+def transimpedance():
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=110)
+    for corner in CORNERS:
+        plot = load("ac", corner, "ac.raw")
+        freq = np.real(plot.scale)
+        for name, style in (("zt_high", "-"), ("zt_low", "--")):
+            axis.semilogx(freq, 20 * np.log10(np.abs(plot[f"v({name})"])), style, label=f"{corner} {name[3:]}")
+    axis.set_xlim(1e5, 1e10)
+    axis.set_ylim(20, 80)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("Z over sensor current (dB Ohm)")
+    axis.set_title("Transimpedance, 33 pF sensor, schematic")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, ncol=3)
+    figure.tight_layout()
+    figure.savefig(OUT / "transimpedance.png")
+
+
+def channel():
+    plot = load("channel", "tt", "channel.raw")
+    time = np.real(plot.scale)
+    vout = np.real(plot["v(z)"])
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3.2), dpi=110, sharey=True)
+    for axis, starts, label in ((axes[0], (2, 2.5, 3, 3.5), "high range, 40 uA"),
+                                (axes[1], (7, 7.5, 8, 8.5), "low range, 200 uA")):
+        for start, width in zip(starts, (1, 7, 15, 30)):
+            begin = start * 1e-6
+            chosen = (time > begin - 10e-9) & (time < begin + 60e-9)
+            base = np.interp(begin - 5e-9, time, vout)
+            axis.plot((time[chosen] - begin) * 1e9, (vout[chosen] - base) * 1e3, lw=0.9, label=f"{width} ns")
+        axis.set_title(label, fontsize=9)
+        axis.set_xlabel("time from pulse start (ns)")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("Z above its baseline (mV)")
+    axes[1].legend(fontsize=7)
+    figure.suptitle("Whole channel at tt, RANGE switched between the sets, schematic", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "channel.png")
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    run()
+    transimpedance()
+    channel()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

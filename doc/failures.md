@@ -1,0 +1,66 @@
+# Design failures
+
+Each entry is a circuit or bench that did not work as first drawn, why, and what replaced it. Figures are from the schematic, through `signoff sim` at the corner named.
+
+## Gain resistor from AO to the load diode
+The first input stage had a resistor from AO to the diode node of the NMOS mirror load, to set the gain apart from AO's level. AO settles at the shunt-device gate, about 0.3 V below the diode node, so the resistor carried DC and pulled the pair off balance. It was removed, and the gain came from the pair's output resistance against the degenerated load. Once AO was lifted to within 0.12 V of the diode node (see the native shunt device below), a 4.7 kOhm resistor returned there to trim the gain for phase margin, and it carries under 25 uA.
+
+## Cascodes on the input pair
+Cascodes between the pair and its load left the pair devices in triode, with the pair source near 1.15 V and AO near 0.45 V. They were removed, and the pair got a longer channel instead (see below).
+
+## Offset at Y from unequal pair VSD
+With no level shift the two pair drains differed by about 0.3 V. The pair's low output resistance turned that into 40 to 90 mV of offset at Y. A 250 Ohm resistor from the signal-side drain to AO lifted that drain to the level of the diode side (y_offset_mv 3.4 at tt). It was removed again when the native shunt device went to L=0.6 and AO rose to near the diode node.
+
+## Sink noise
+A bare L=2 sink at the available headroom gave 5 pA/rtHz at the input for each of the Y and X sinks. Each sink now has 2.7 kOhm of source degeneration, which sets its noise near that of the resistor.
+
+## Output resistance at X
+The mirror at L=0.5 gave r_x of 0.3 MOhm, which costs 1.5% of range ratio. L=1 with the cascode gives 1.9 MOhm at tt.
+
+## Gate resistance against node A capacitance
+Ron times C_A of the range gate is about 1.07 Ohm pF at ss_hot for any width, so 6 Ohm and 0.12 pF can't both hold. The gate is sized for Ron (W=400, 5.8 Ohm at ss_hot), and C_A is about 0.21 pF. This is still open against the 0.12 pF budget.
+
+## Input loop gain with a short pair
+With the pair at L=0.35 the loop gain was 5.4 at tt, the crossover at 33 pF was 32 MHz, and bw_high was 37 MHz at tt and 18 MHz at ss_hot. The pair went to L=0.5 and W=600 um (gm/gds from about 10 to 17), and the shunt device from W=40 to W=120 for gm/ID near weak inversion. The loop gain is 11.5 at tt, and bw_high is 94 MHz at tt and 47 MHz at ss_hot.
+
+## Follower gain
+The follower's loop holds the input device's current, so its gain is 1/(1 + gds/gm). At L=0.35 that was 0.92, and every pulse came out 8% short. The input device went to L=0.7 (gain 0.96).
+
+## Follower headroom at ss_cold
+At 1.7 V and -40 C the follower input needed VSG of 0.67 V at 100 uA, and with X at 0.93 V the top source fell into triode and the follower collapsed (FA at 0.08 V). The input device now runs at 50 uA with W=240 um. The top source still sits 50 mV inside triode at full scale there, but the shunt keeps 100 uA and linearity is 0.12% (listed in the design review).
+
+## Follower sink line noise
+The FA sink's bias diode reached Z through the follower input as 3 pA/rtHz at the input. Its line now has the same RC filter as the sink line (noise from 8.2 to 7.4 pA/rtHz at tt).
+
+## VREF at 0.55 V
+With VREF at 0.55 V the Y and X sinks and their cascodes sat at the edge of saturation at ss_hot and r_x fell to 0.84 MOhm. VREF went to 0.6 V, the top of the planned window (r_x 1.58 MOhm at ss_hot).
+
+## Train residual sign
+The train bench first took the residual with its sign, and an undershoot below the baseline read as a negative residual, which meets a lone maximum for the wrong reason. The residual is now a magnitude.
+
+## Headroom operating points
+Operating points taken one after another with RANGE switched failed to converge in the low range and fell back to a transient operating point. The headroom bench now uses two-point DC sweeps, each starting from the last solution.
+
+## AO level at ff_hot
+The native shunt device's VGS runs from -0.17 V at ss_hot to -0.38 V at ff_hot, and AO follows the shunt gate. At ff_hot AO sat at 0.255 V, the signal-side load was in triode, bw_high fell to 20 MHz and the train residual reached 57%. The native went from L=0.5 to L=0.6, which raises its VGS by 0.17 to 0.23 V and puts AO between 0.55 and 0.78 V over the corners. The load degeneration went from 120 to 80 Ohm so that the diode node sits low enough for the pair at ff_hot.
+
+## Pair drain left open
+While removing the 250 Ohm resistor the signal-side pair drain was left unconnected from AO. AO went to 0 V and the loop latched at every corner. The drain now goes to AO.
+
+## Load width
+A 600 um load lowered the diode node but added AO capacitance, and the phase margin at 10 pF fell to 41 to 45 degrees. The load returned to 400 um with the trim resistor.
+
+## Trim resistor value
+At 4 kOhm the gain fell to 8.6 and bw_high to 45 MHz at ss_hot. At 16 kOhm the margin at 33 pF and ff_cold was 54.7 degrees, and at 8 kOhm it was 54.0 at 10 pF. At 5.9 kOhm the margin held at the locked corners, but the crossing of fast transistors at -40 C with high resistors gave 54.8 degrees at 10 pF. The resistor is now 4.7 kOhm (57.4 degrees there, bw_high 48.3 MHz at ss_hot).
+
+## Fixed mirror cascode gate
+A fixed cascode gate starved the mirror at 370 uA, where the cascode's VSG grows by 0.17 V. The mirror input went into triode, the native lost its VDS, and the loop bench found no unity crossing at 300 uA at ss_hot and ff_hot. The cascode gate now follows M through a native source follower with its own 35 uA sink. A first follower at W=6 had 0.26 V of VGS at ff_hot and left the input cascode in triode, so it went to W=12.
+
+## Mirror cascode size
+Cascodes at 320/1 gave r_x of 1.05 to 1.09 MOhm at ss_hot. At 640/2 the low-range train had a 17.5% slow tail at tt. They are 480/1.5 (r_x 1.31 MOhm at ss_hot). This is still short of the plan's 2 MOhm, and the cascodes bring Cx to 0.49 pF.
+
+## Mirror width
+At W=80 M stood only 0.086 V above Y at 370 uA at ss_cold. The mirror went to W=96 (0.115 V).
+
+## Sink drains at ss_hot
+With the cascode line's replica over 16 kOhm the sink drains sat near 0.32 V, and at ss_hot the sinks were at the edge of saturation. The replica resistor went to about 18 kOhm, for 0.36 V.
