@@ -4,7 +4,7 @@
 * mirror, wide-swing cascode
 * gm/ID near 9 at 70 uA keeps the two devices' noise within budget
 * W=96 holds M 0.11 V above Y at 370 uA at ss_cold, W=80 left 0.09 V
-* L=1 with the cascode holds r_x above 2 MOhm, L=0.5 gave 0.3 MOhm
+* L=1 with the cascode holds r_x above 2 MOhm at tt, L=0.5 gave 0.3 MOhm
 xmir_in min M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=13.92 as=17.4 pd=2.32 ps=26.9
 xmir_out mout M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=13.92 as=17.4 pd=2.32 ps=26.9
 * wide so the cascode vdsat stays near 0.14 V inside the 0.4 V mirror VSG of ff_hot

@@ -35,7 +35,7 @@ The sensor draws its photocurrent out of Y. The shunt device carries the 70 uA q
 
 | Block | File | Contents |
 |---|---|---|
-| rx_bias | circuits/rx_bias.sp | IBIAS diode and degenerated long-channel mirrors for the tail, the sinks, both cascode lines and the follower, with RC filters on the tail, sink and follower-sink lines |
+| rx_bias | circuits/rx_bias.sp | IBIAS diode and degenerated long-channel mirrors for the tail, the sinks, both cascode lines and the follower, with RC filters on the tail, sink, mirror-cascode and follower-sink lines |
 | rx_input | circuits/rx_input.sp | lvt PMOS pair, 2.5 mA tail, degenerated NMOS mirror load, native shunt device from M to Y |
 | rx_mirror | circuits/rx_mirror.sp | cascoded lvt PMOS mirror from M to X, cascoded and degenerated Y and X sinks on one gate line |
 | rx_range | circuits/rx_range.sp | five 1 kOhm res_high_po units 5.73 um wide with dummies, NMOS gate from A to VREF, the two RANGE inverters |
