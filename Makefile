@@ -1,6 +1,6 @@
 PYTHON ?= python3
 JOBS ?= 8
-BENCHES = ac noise loop follower train linearity idle channel pulse powerup headroom poles
+BENCHES = ac noise loop follower train linearity idle channel pulse powerup headroom poles node_a
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables size bench plots layout pex model datasheet check test signoff

@@ -14,8 +14,8 @@ xrd1 VREF VREF VSS sky130_fd_pr__res_high_po_5p73 l=16.37
 xrd2 VREF VREF VSS sky130_fd_pr__res_high_po_5p73 l=16.37
 
 * gate A to VREF, closed in the low range
-* Ron times C_A is near 1.07 Ohm pF at ss_hot whatever the width, so 6 Ohm and 0.12 pF can't both hold
-* W=400 is the narrowest under 6 Ohm at ss_hot with VREF at 0.6 V, and C_A is near 0.21 pF
+* the gate's capacitance on A grows as its Ron falls, so 6 Ohm and 0.12 pF can't both hold
+* W=400 is the narrowest under 6 Ohm at ss_hot with VREF at 0.6 V, and C_A is 0.26 pF there
 * even nf puts A only on the inner strips
 xmsn A ONN VREF VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
 

@@ -33,7 +33,7 @@ First review
    * - R4
      - The high-range bandwidth and the train residual fail at ss_hot with Cx of 0.35 pF and 0.3 pF at node A.
      - high
-     - Pair at L=0.5 for loop gain, shunt device at W=120. The budgets on Cx and node A are not met. The wide mirror cascodes bring Cx to 0.49 pF with node A's share included, and the gate puts about 0.21 pF on node A. Both misses stand in signoff/pending.
+     - Pair at L=0.5 for loop gain, shunt device at W=120. The budgets on Cx and node A are not met. The wide mirror cascodes bring Cx to 0.49 pF with node A's share included, and node A carries 0.26 pF at ss_hot (node_a bench, printed by ``make size``). Both misses stand in signoff/pending.
      - CI run: bw_high 48.3 MHz at ss_hot (72.1 at tt), train residual at most 11.8% (ss_hot). ``make size`` estimates 37 MHz and 20% from the pole set, which reads low against the runs.
    * - R5
      - At 10 pF and ff_cold the AO pole sits only 1.3 to 1.4 times above the crossover, for 35 to 55 degrees of margin.

@@ -39,6 +39,7 @@ NOISE_BUDGET = (
 # pole-set budget at ss_hot
 POLE_BUDGET = {"loop": 70.0, "mirror": 300.0, "x": None, "follower": 400.0}
 CX_BUDGET_FF = 220.0
+CA_BUDGET_FF = 120.0
 PULSE_NS, PERIOD_NS, PULSES = 10.0, 20.0, 5
 
 
@@ -166,8 +167,11 @@ def train_residual(poles_hz):
 
 
 def pole_set():
-    folder = simulate(["poles", "loop"], [POLE_CORNER], ["--at", "csens=3.3e-11"])
+    folder = simulate(["poles", "loop", "node_a"], [POLE_CORNER], ["--at", "csens=3.3e-11"])
     poles = figures(run_log(folder, "poles", POLE_CORNER))
+    node_a = figures(run_log(folder, "node_a", POLE_CORNER))
+    if "ca_ff" not in node_a:
+        sys.exit("size: the node_a run printed no ca_ff")
     for key in ("f_x_high_mhz", "f_mirror_mhz", "f_follower_mhz", "cx_ff"):
         if key not in poles:
             sys.exit(f"size: the poles run printed no {key}")
@@ -192,6 +196,7 @@ def pole_set():
         note = f"budget {budget:.0f} or more" if budget else ""
         print(f"  {name:10s} {value:8.1f}  {note}")
     print(f"  Cx {poles['cx_ff']:.0f} fF from the X pole in the high range, node A included, budget {CX_BUDGET_FF:.0f} fF")
+    print(f"  C_A {node_a['ca_ff']:.0f} fF from rx_range alone, budget {CA_BUDGET_FF:.0f} fF")
     others = [chain[name] * 1e6 for name in ("mirror", "x", "follower")]
     print(f"  estimated bandwidth {cascade(freq, closed, others) / 1e6:.1f} MHz (bw_high at least 40)")
     hertz = [value * 1e6 for value in chain.values()]

@@ -75,7 +75,7 @@ The model row has no figure yet, because the model is not built. The crossings r
 | Input loop phase margin, sensor 10 to 100 pF, at the crossings | at least 55 deg | 57.407 deg | ff_cold_rhigh csens=1e-11 | met on the schematic |
 | Train residual at the crossings, both ranges | at most 15 % | 12.824 % | ff_hot_lowv | met on the schematic |
 
-At tt the input-referred noise is 7.56 pA/rtHz, bw_high is 72 MHz and power is 5.7 mW. Every open item is listed in signoff/pending, which CI prints. Nothing is drawn yet, so no figure here comes from an extracted layout.
+In the same CI run, at tt, the input-referred noise is 7.56 pA/rtHz, bw_high is 72 MHz and power is 5.7 mW (schematic). Every open item is listed in signoff/pending, which CI prints. Nothing is drawn yet, so no figure here comes from an extracted layout.
 
 ![Transimpedance over frequency at tt, ss_hot and ff_cold](doc/plots/transimpedance.png)
 

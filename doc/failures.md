@@ -18,7 +18,7 @@ A bare L=2 sink at the available headroom gave 5 pA/rtHz at the input for each o
 The mirror at L=0.5 gave r_x of 0.3 MOhm, which costs 1.5% of range ratio. L=1 with the cascode gives 1.9 MOhm at tt.
 
 ## Gate resistance against node A capacitance
-Ron times C_A of the range gate is about 1.07 Ohm pF at ss_hot for any width, so 6 Ohm and 0.12 pF can't both hold. The gate is sized for Ron (W=400, 5.8 Ohm at ss_hot), and C_A is about 0.21 pF. This is still open against the 0.12 pF budget.
+The range gate's capacitance on node A grows as its on-resistance falls, so 6 Ohm and 0.12 pF can't both hold. The gate is sized for Ron (W=400, 5.8 Ohm at ss_hot), and the node_a bench gives C_A of 0.24 pF at tt and 0.26 pF at ss_hot. This is still open against the 0.12 pF budget.
 
 ## Input loop gain with a short pair
 With the pair at L=0.35 the loop gain was 5.4 at tt, the crossover at 33 pF was 32 MHz, and bw_high was 37 MHz at tt and 18 MHz at ss_hot. The pair went to L=0.5 and W=600 um (gm/gds from about 10 to 17), and the shunt device from W=40 to W=120 for gm/ID near weak inversion. The loop gain is 11.5 at tt, and bw_high is 94 MHz at tt and 47 MHz at ss_hot.
