@@ -33,7 +33,7 @@ xcpc VSS PC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=4
 * follower top-source line, 20 uA into a 1:15 diode
 xpf_sink PF IBIAS pfs VSS sky130_fd_pr__nfet_01v8 w=11.4 l=1 ad=3.31 as=3.31 pd=23.4 ps=23.4
 xrpf_sink pfs VSS VSS sky130_fd_pr__res_high_po_0p35 l=8.6
-xpf_diode PF PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpf_diode PF PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=0.58 ps=16.58
 
 * follower sink line, 20 uA into a 2:5 diode, filtered
 * unfiltered, the diode's noise reached Z through the follower input as 3 pA/rtHz at the input

@@ -3,7 +3,7 @@
 
 * top source, 300 uA at tt
 * wide at L=0.5 so it stays near saturation with Z close to VDD at ss_cold
-xtop Z PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=3.48 ps=24.1
+xtop Z PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=6.96 ps=34.5
 
 * input device, 50 uA
 * own n-well tied to Z, so there is no body effect

@@ -17,7 +17,7 @@ xrd2 VREF VREF VSS sky130_fd_pr__res_high_po_5p73 l=16.37
 * the gate's capacitance on A grows as its Ron falls, so 6 Ohm and 0.12 pF can't both hold
 * W=400 is the narrowest under 6 Ohm at ss_hot with VREF at 0.6 V, and C_A is 0.26 pF there
 * even nf puts A only on the inner strips
-xmsn A ONN VREF VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
+xmsn A ONN VREF VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.6
 
 * token PMOS half
 * with 0.6 V of gate drive a wide lvt PMOS is still hundreds of Ohm, so width only loads A

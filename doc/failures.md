@@ -64,3 +64,6 @@ At W=80 M stood only 0.086 V above Y at 370 uA at ss_cold. The mirror went to W=
 
 ## Sink drains at ss_hot
 With the cascode line's replica over 16 kOhm the sink drains sat near 0.32 V, and at ss_hot the sinks were at the edge of saturation. The replica resistor went to about 18 kOhm, for 0.36 V.
+
+## Loop margin at the crossings before drawing
+The drawn AO carries 70 to 90 fF more than the schematic, so the loop needed room at the thinnest crossing first. At ff_cold with high resistors and 10 pF the margin was 57.4 degrees, set at 300 uA, where the shunt gm and with it the crossover are highest (421 MHz). A lower trim resistor bought margin only with train residual at ss_hot (15.4% at 3.4 kOhm). A narrower shunt device did the same. Source degeneration of the shunt device alone (80 Ohm) gave 64.9 degrees there, but slow and cold transistors at 1.9 V with high resistors then fell to 53.0 degrees at 300 uA, where the AO pole sits lowest, and ss_hot slowed. The fix has three parts. The tail went from 2.5 to 3.0 mA, which raises the pair gm and the AO pole at the same loop gain, the shunt device got 40 Ohm of degeneration, and the trim resistor went to 4.1 kOhm. The range gate went from 400 to 240 um to give back the speed at ss_hot, at 9.7 Ohm there. The crossings run now gives 64.7 degrees at ff_cold with high resistors and 60.0 at ss_cold at 1.9 V with high resistors, and the CI run gives bw_high 49.5 MHz and a train residual of 10.6% at ss_hot, power 6.55 mW at tt (schematic).

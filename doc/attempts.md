@@ -1,0 +1,28 @@
+# Recorded attempts
+
+Rows and plan windows that are still open after work on them. Each attempt names the change, the run and the figure. Figures are from the schematic, through `signoff sim` at the corner named, with the rest of the circuit as committed at the time.
+
+## Follower top source at ss_cold (window_follower_top)
+
+The plan asks for 0.15 V of VSD on the follower's top source at ss_cold with X at its highest. At 1.7 V and -40 C, X reaches 0.93 V at full scale with the resistors 19% high, and the follower input needs about 0.67 V of VSG there even in weak inversion. That leaves VDD - Z = 0.095 V for the top source, so 0.15 V can't be had at this supply without a lower X or a lower VSG. The attempts aimed at putting the device back in saturation instead.
+
+| Attempt | Change | VDS - VDSAT of the top source, ss_cold, 60 uA, high range | Other figures |
+|---|---|---|---|
+| 1 | top source 240/0.5 instead of 120/0.5, same diode | -0.053 V | the diode ratio doubled the current too, so nothing gained |
+| 2 | top source 240/0.5 and its PF diode 16/0.5, same 300 uA | -0.012 V | follower_pm 69.1 deg at ff_hot, pulse 0.803 at ff_cold |
+| 3 | follower input 480/0.7 at 50 uA | -0.015 V | pulse 0.799 at ff_cold, X carries the wider gate |
+
+Attempt 2 is kept. The shunt device still carries its current there and linearity_high is 0.065% at ss_cold (`signoff sim signoff/mamut_rx.toml linearity --corner ss_cold`).
+
+## Mirror at ff_hot, low range full scale (window_mirror_ff_hot)
+
+At ff_hot the lvt mirror's VSG at 370 uA is only about 0.69 V, and it must hold both the mirror's and the cascode's saturation voltages. The headroom bench (`signoff sim signoff/mamut_rx.toml headroom --corner ff_hot`) gives VDS - VDSAT of the mirror input at 300 uA in the low range:
+
+| Attempt | Change | Mirror input, ff_hot, 300 uA | Mirror input, ss_cold, 300 uA | Cascode input at rest, ff_hot |
+|---|---|---|---|---|
+| 0 | as built, 96/1 mirror, 480/1.5 cascodes, 12/0.7 cascode follower | -0.125 V | 0.027 V | 0.011 V |
+| 1 | mirror 144/1 | -0.118 V | 0.031 V | -0.004 V |
+| 2 | cascode follower 8/0.7, larger level shift | -0.097 V | 0.047 V | -0.017 V |
+| 3 | cascodes 720/1.5 | -0.083 V | 0.054 V | 0.004 V |
+
+None closes the window, and each narrower split puts the cascode at rest into triode instead. The mirror input and output sit at the same VSD through the matched cascodes, so the copy holds in triode, and linearity_low is 0.12% at ff_hot in the CI run. The circuit is kept as built, since attempt 3 adds 50% to the cascode capacitance on X for 0.04 V.
