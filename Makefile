@@ -1,5 +1,7 @@
 PYTHON ?= python3
 JOBS ?= 8
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES = rx_bias rx_input rx_mirror rx_range rx_follower
 BENCHES = ac noise loop follower train linearity idle channel pulse powerup headroom poles node_a
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -19,8 +21,17 @@ bench:
 plots:
 	$(PYTHON) scripts/plots.py
 
+# every cell from nothing, leaves first
+layout:
+	rm -rf build/layout
+	$(MAKE) --no-print-directory $(addprefix layout-,$(LEAVES))
+
+layout-%:
+	@mkdir -p build/layout
+	cd build/layout && CELL=$* $(MAGIC) ../../layout/batch.tcl > $*.log 2>&1 || { tail -n 30 $*.log; exit 1; }
+
 # not built yet; each stands in signoff/pending
-layout pex model datasheet:
+pex model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@false
 
