@@ -20,7 +20,4 @@ xshunt Z FG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 
 * Miller compensation across the shunt device, series resistor for the zero
 xrcomp FG fc VSS sky130_fd_pr__res_high_po_1p41 l=3
 xccomp fc Z sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-
-* wire estimate
-cwire_z Z VSS 20f
 .ends rx_follower

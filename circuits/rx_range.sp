@@ -9,9 +9,9 @@ xr3 B1 B2 VSS sky130_fd_pr__res_high_po_5p73 l=16.37
 xr4 B2 B3 VSS sky130_fd_pr__res_high_po_5p73 l=16.37
 xr5 B3 VREF VSS sky130_fd_pr__res_high_po_5p73 l=16.37
 
-* dummies at both ends of the row
-xrd1 VREF VREF VSS sky130_fd_pr__res_high_po_5p73 l=16.37
-xrd2 VREF VREF VSS sky130_fd_pr__res_high_po_5p73 l=16.37
+* dummies at both ends of the row, shorted to the substrate
+xrd1 VSS VSS VSS sky130_fd_pr__res_high_po_5p73 l=16.37
+xrd2 VSS VSS VSS sky130_fd_pr__res_high_po_5p73 l=16.37
 
 * gate A to VREF, closed in the low range
 * the gate's capacitance on A grows as its Ron falls, so 6 Ohm and 0.12 pF can't both hold
@@ -30,6 +30,4 @@ xi1p ONN RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.
 xi2n ONP ONN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xi2p ONP ONN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire estimate
-cwire_a A VSS 10f
 .ends rx_range

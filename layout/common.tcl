@@ -48,3 +48,97 @@ proc pin {name layer x1 y1 x2 y2 {class inout}} {
     port class $class
     port use signal
 }
+
+proc center {name} {
+    lassign [bounds $name] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# tie a generator's guard ring to metal1 along one side (bottom, top, left or right)
+# the ring's contacts run 0.265 um inside the device's bounding box
+proc ring_tie {name side {inset 1.0}} {
+    lassign [bounds $name] x1 y1 x2 y2
+    set ring 0.265
+    switch $side {
+        bottom { set y [expr {$y1 + $ring}]; via mcon [expr {$x1 + $inset}] [expr {$y - 0.085}] [expr {$x2 - $inset}] [expr {$y + 0.085}] }
+        top    { set y [expr {$y2 - $ring}]; via mcon [expr {$x1 + $inset}] [expr {$y - 0.085}] [expr {$x2 - $inset}] [expr {$y + 0.085}] }
+        left   { set x [expr {$x1 + $ring}]; via mcon [expr {$x - 0.085}] [expr {$y1 + $inset}] [expr {$x + 0.085}] [expr {$y2 - $inset}] }
+        right  { set x [expr {$x2 - $ring}]; via mcon [expr {$x - 0.085}] [expr {$y1 + $inset}] [expr {$x + 0.085}] [expr {$y2 - $inset}] }
+    }
+}
+
+# a contact area with its metals drawn past it along its longer side
+proc via {layer x1 y1 x2 y2} {
+    # mcon needs 0.03 um of metal1 all round as well
+    if {$layer eq "mcon"} {
+        set long 0.06
+        set short 0.03
+    } else {
+        set long 0.04
+        set short 0.0
+    }
+    if {[expr {$x2 - $x1}] >= [expr {$y2 - $y1}]} {
+        set ex $long
+        set ey $short
+    } else {
+        set ex $short
+        set ey $long
+    }
+    switch $layer {
+        via1 { set metals {metal1 metal2} }
+        via2 { set metals {metal2 metal3} }
+        mcon { set metals {metal1} }
+    }
+    foreach metal $metals {
+        rect $metal [expr {$x1 - $ex}] [expr {$y1 - $ey}] [expr {$x2 + $ex}] [expr {$y2 + $ey}]
+    }
+    rect $layer $x1 $y1 $x2 $y2
+}
+
+# metal1 over a lone gate contact, which is under the minimum area on its own
+proc gate_pad {x y} {
+    rect metal1 [expr {$x - 0.26}] [expr {$y - 0.085}] [expr {$x + 0.26}] [expr {$y + 0.085}]
+}
+
+# centre x of source/drain strip k, counted from the west, of a generator MOS
+# short gates interleave their poly contacts, which widens the finger pitch
+proc strip {name nf length k} {
+    lassign [center $name] cx cy
+    if {$nf > 1 && $length < 0.26} {
+        set pitch 0.48
+    } else {
+        set pitch [expr {$length + 0.29}]
+    }
+    return [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+}
+
+# y of a MOS gate-contact row, side 1 above the channel or -1 below
+proc gate_row {name width side} {
+    lassign [center $name] cx cy
+    if {[string match *pfet* [instance list celldef $name]]} {
+        set offset 0.32
+    } else {
+        set offset 0.275
+    }
+    return [expr {$cy + $side * ($width / 2.0 + $offset)}]
+}
+
+# metal2 strap over every other strip (parity 0 even, 1 odd), with a via on each
+proc strap {name nf length parity y1 y2} {
+    set first [strip $name $nf $length $parity]
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        set x [strip $name $nf $length $k]
+        via via1 [expr {$x - 0.13}] [expr {$y1 + 0.1}] [expr {$x + 0.13}] [expr {$y2 - 0.1}]
+    }
+    rect metal2 [expr {$first - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    return [list [expr {$first - 0.2}] [expr {$x + 0.2}]]
+}
+
+# metal1 strap along one gate-contact row, from strip 0 to strip nf
+proc gate_strap {name nf length width side} {
+    set y [gate_row $name $width $side]
+    set x1 [strip $name $nf $length 0]
+    set x2 [strip $name $nf $length $nf]
+    rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+    return $y
+}
