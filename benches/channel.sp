@@ -22,24 +22,8 @@ set num_threads=1
 save z @isens[current]
 tran 0.05n 9u 1.8u 0.05n
 let iin = @isens[current]
-* each pulse gets 450 ns, its baseline from the 100 ns before it
-foreach start 2 2.5 3 3.5 7 7.5 8 8.5
-  let t0 = ($start - 0.1)*1e-6
-  let t1 = $start*1e-6
-  let t2 = ($start + 0.45)*1e-6
-  let rnominal = 5000
-  if $start > 5
-    let rnominal = 1000
-  end
-  meas tran base avg v(z) from=$&t0 to=$&t1
-  let dz = v(z) - base
-  meas tran qout integ dz from=$&t1 to=$&t2
-  meas tran qin integ iin from=$&t1 to=$&t2
-  let gain_ratio = qout/(qin*rnominal)
-  echo "gain_ratio = $&gain_ratio"
-end
 
-* output and input for the plots
+* output and input, for the pulse charges in the post script and for the plots
 set filetype=binary
 write channel.raw v(z) iin
 .endc

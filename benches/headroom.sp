@@ -9,7 +9,7 @@ isens y 0 dc 0
 
 .control
 set num_threads=1
-save y z xdut.xcore.m xdut.xcore.x xdut.ao xdut.fa
+save y z xdut.xcore.m xdut.x xdut.ao xdut.fa
 save @m.xdut.xcore.xinput.xtail.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xinput.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xinput.xin_y.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xinput.xin_y.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xinput.xin_ref.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xinput.xin_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -56,7 +56,7 @@ echo "node_y_$full = $&value"
 echo "node_m_$rest = $&value"
   let value = node[1]
 echo "node_m_$full = $&value"
-  let node = v(xdut.xcore.x)
+  let node = v(xdut.x)
   let value = node[0]
 echo "node_x_$rest = $&value"
   let value = node[1]

@@ -19,11 +19,7 @@ isens y 0 dc 0
 set num_threads=1
 save z
 tran 2n 20u 0 10n uic
-meas tran final avg v(z) from=19u to=20u
-* last time outside 5 mV of the final level, counted from the start of the ramp
-let outside = abs(v(z) - final) gt 5e-3
-let late = time*outside
-let settle_us = vecmax(late)*1e6
-echo "settle_us = $&settle_us"
+set filetype=binary
+write powerup.raw v(z)
 .endc
 .end

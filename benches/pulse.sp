@@ -11,24 +11,15 @@ isens y 0 pulse(0 40u 2u 0.5n 0.5n 6.5n 1)
 .control
 set num_threads=1
 save z @isens[current]
-tran 0.1n 2.4u 1.9u 0.1n
-meas tran base avg v(z) from=1.9u to=2u
-let dz = v(z) - base
-meas tran qout integ dz from=2u to=2.4u
+tran 0.1n 2.4u 1.8u 0.1n
 let iin = @isens[current]
-meas tran qin integ iin from=2u to=2.4u
-let gain_ratio = qout/(qin*5000)
-echo "gain_ratio = $&gain_ratio"
+set filetype=binary
+write pulse_high.raw v(z) iin
 
 alter vrange dc = 0
 alter @isens[pulse] = [ 0 200u 2u 0.5n 0.5n 6.5n 1 ]
-tran 0.1n 2.4u 1.9u 0.1n
-meas tran base avg v(z) from=1.9u to=2u
-let dz = v(z) - base
-meas tran qout integ dz from=2u to=2.4u
+tran 0.1n 2.4u 1.8u 0.1n
 let iin = @isens[current]
-meas tran qin integ iin from=2u to=2.4u
-let gain_ratio = qout/(qin*1000)
-echo "gain_ratio = $&gain_ratio"
+write pulse_low.raw v(z) iin
 .endc
 .end

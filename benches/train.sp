@@ -11,26 +11,13 @@ isens y 0 pulse(0 48u 2u 0.5n 0.5n 9.5n 20n 5)
 .control
 set num_threads=1
 save z
-tran 0.05n 2.11u 1.9u 0.05n
-meas tran base avg v(z) from=1.9u to=2u
-meas tran top max v(z) from=2u to=2.1u
-* each gap ends where the next pulse starts, at 20 ns steps
-* undershoot counts as much as a tail, so the residual is taken as a magnitude
-foreach gap 2.02u 2.04u 2.06u 2.08u
-  meas tran level find v(z) at=$gap
-  let residual_pct = 100*abs(level - base)/(top - base)
-  echo "residual_pct = $&residual_pct"
-end
+tran 0.05n 2.11u 1.8u 0.05n
+set filetype=binary
+write train_high.raw v(z)
 
 alter vrange dc = 0
 alter @isens[pulse] = [ 0 240u 2u 0.5n 0.5n 9.5n 20n 5 ]
-tran 0.05n 2.11u 1.9u 0.05n
-meas tran base avg v(z) from=1.9u to=2u
-meas tran top max v(z) from=2u to=2.1u
-foreach gap 2.02u 2.04u 2.06u 2.08u
-  meas tran level find v(z) at=$gap
-  let residual_pct = 100*abs(level - base)/(top - base)
-  echo "residual_pct = $&residual_pct"
-end
+tran 0.05n 2.11u 1.8u 0.05n
+write train_low.raw v(z)
 .endc
 .end

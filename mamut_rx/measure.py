@@ -23,6 +23,13 @@ class Plot:
             raise KeyError(f"{variable} is not in plot '{self.name}' (it holds {', '.join(self.variables)})")
         return self.data[variable]
 
+    def vector(self, name):
+        """A vector by its bare name, as ngspice writes it alone or wrapped in v() or i()."""
+        for candidate in (name, f"v({name})", f"i({name})"):
+            if candidate in self.data:
+                return self.data[candidate]
+        return self[name]
+
     @property
     def scale(self):
         return self.data[self.variables[0]]
@@ -193,6 +200,24 @@ def bandwidth_hz(freq, magnitude):
     return float(10 ** (low + fraction * (high - low)))
 
 
+def value_at(freq, response, frequency):
+    """Magnitude of a response at one frequency, interpolated on a log frequency axis."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    if freq.shape != magnitude.shape or freq.size < 2:
+        raise ValueError("frequency and response must be equal-length arrays of two points or more")
+    if not freq[0] <= frequency <= freq[-1]:
+        raise ValueError(f"{frequency:.4g} Hz is outside the swept {freq[0]:.4g} to {freq[-1]:.4g} Hz")
+    return float(np.interp(math.log10(frequency), np.log10(freq), magnitude))
+
+
+def injected_loop_gain(voltage_loop, current_loop):
+    """Loop gain T from Middlebrook's voltage and current injections, 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)."""
+    tv = np.asarray(voltage_loop, dtype=complex)
+    ti = np.asarray(current_loop, dtype=complex)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
 def phase_margin_deg(freq, loop_gain):
     """Phase margin in degrees at the first unity crossing of a complex loop gain."""
     freq = np.asarray(freq, dtype=float)
@@ -253,6 +278,23 @@ def _integral(time, values):
     return float(np.sum(np.diff(time) * (values[1:] + values[:-1]) / 2))
 
 
+def window(time, values, start, stop):
+    """The samples from start to stop, with the two ends interpolated in."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s is outside the simulated {time[0]:.4g} to {time[-1]:.4g} s")
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    return span, np.interp(span, time, values)
+
+
+def mean_over(time, values, start, stop):
+    """Time average from start to stop, so an uneven time step weighs each sample fairly."""
+    span, part = window(time, values, start, stop)
+    return _integral(span, part) / (stop - start)
+
+
 def pulse_gain_ratio(time, vout, vbase, iin, rnominal):
     """Output charge over input charge, relative to the nominal transimpedance."""
     time = np.asarray(time, dtype=float)
@@ -264,7 +306,10 @@ def pulse_gain_ratio(time, vout, vbase, iin, rnominal):
 
 
 def residual_pct(time, vout, vbase, peak_window, gap_end):
-    """Output above baseline at gap_end, in percent of the peak inside peak_window (start, stop)."""
+    """Output above baseline at gap_end, in percent of the peak inside peak_window (start, stop).
+
+    An undershoot below the baseline gives a negative residual.
+    """
     time = np.asarray(time, dtype=float)
     above = np.asarray(vout, dtype=float) - vbase
     start, stop = peak_window
@@ -280,11 +325,11 @@ def residual_pct(time, vout, vbase, peak_window, gap_end):
     return float(100 * np.interp(gap_end, time, above) / peak)
 
 
-def settle_time(time, v, tolerance):
-    """Last time v lies outside its final value plus or minus tolerance."""
+def settle_time(time, v, tolerance, final=None):
+    """Last time v lies outside final (by default its last sample) plus or minus tolerance."""
     time = np.asarray(time, dtype=float)
     v = np.asarray(v, dtype=float)
-    error = v - v[-1]
+    error = v - (v[-1] if final is None else final)
     outside = np.flatnonzero(np.abs(error) > tolerance)
     if outside.size == 0:
         return float(time[0])
@@ -294,3 +339,19 @@ def settle_time(time, v, tolerance):
     edge = math.copysign(tolerance, error[index])
     fraction = (error[index] - edge) / (error[index] - error[index + 1])
     return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def ringing_pct(time, vout, vbase, level):
+    """Overshoot and undershoot of a pulse response, in percent of level.
+
+    level is the swing that the pulse would give at DC (its current times the nominal
+    transimpedance). Overshoot is the peak above it, undershoot the deepest dip below
+    the baseline after the peak.
+    """
+    above = np.asarray(vout, dtype=float) - vbase
+    if level <= 0:
+        raise ValueError("level must be positive")
+    peak = int(np.argmax(above))
+    overshoot = max(0.0, float(above[peak]) - level)
+    undershoot = max(0.0, -float(above[peak:].min()))
+    return 100 * overshoot / level, 100 * undershoot / level

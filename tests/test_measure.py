@@ -36,7 +36,7 @@ def run_deck(name, folder):
 
 
 def run_post_linearity(folder):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "post_linearity.py")], cwd=ROOT,
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), "linearity"], cwd=ROOT,
                           env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
 
 

@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Signed-off figures from the raw files that the benches write: python3 benches/post.py BENCH."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from mamut_rx import measure  # noqa: E402
+
+US = 1e-6
+NS = 1e-9
+
+
+def plots(folder, name, count):
+    found = measure.read_raw(folder / name)
+    if len(found) != count:
+        raise measure.RawFileError(f"{folder / name}: {len(found)} plots, {count} expected")
+    return found
+
+
+def ac(folder):
+    sweep = plots(folder, "ac.raw", 1)[0]
+    high, low = sweep.vector("zt_high"), sweep.vector("zt_low")
+    yield "bw_high_mhz", measure.bandwidth_hz(sweep.scale, high) / 1e6
+    yield "bw_low_mhz", measure.bandwidth_hz(sweep.scale, low) / 1e6
+    yield "range_ratio", measure.value_at(sweep.scale, high, 1e6) / measure.value_at(sweep.scale, low, 1e6)
+
+
+def margins(folder, name):
+    sweep = plots(folder, name, 1)[0]
+    # in the order the deck wrote them
+    names = (variable.removeprefix("v(").removesuffix(")") for variable in sweep.variables)
+    points = [name[3:] for name in names if name.startswith("tv_")]
+    if not points:
+        raise measure.RawFileError(f"{folder / name}: no tv_ vectors")
+    for point in points:
+        loop = measure.injected_loop_gain(sweep.vector(f"tv_{point}"), sweep.vector(f"ti_{point}"))
+        yield "pm_deg", measure.phase_margin_deg(sweep.scale, loop)
+
+
+def loop(folder):
+    yield from margins(folder, "loop.raw")
+
+
+def follower(folder):
+    yield from margins(folder, "follower.raw")
+
+
+# both ranges: base before 2 us, pulses every 20 ns, each gap ending where the next pulse starts
+def train(folder):
+    for name in ("train_high.raw", "train_low.raw"):
+        run = plots(folder, name, 1)[0]
+        time, z = run.scale, run.vector("z")
+        base = measure.mean_over(time, z, 1.9 * US, 2.0 * US)
+        for gap in range(1, 5):
+            gap_end = 2.0 * US + gap * 20 * NS
+            # an undershoot counts as much as a tail
+            yield "residual_pct", abs(measure.residual_pct(time, z, base, (2.0 * US, 2.1 * US), gap_end))
+
+
+def pulse(folder):
+    for name, nominal in (("high", 5000), ("low", 1000)):
+        run = plots(folder, f"pulse_{name}.raw", 1)[0]
+        time, z, current = run.scale, run.vector("z"), run.vector("iin")
+        base = measure.mean_over(time, z, 1.9 * US, 2.0 * US)
+        span, output = measure.window(time, z, 2.0 * US, 2.4 * US)
+        _, input_current = measure.window(time, current, 2.0 * US, 2.4 * US)
+        yield "gain_ratio", measure.pulse_gain_ratio(span, output, base, input_current, nominal)
+        overshoot, undershoot = measure.ringing_pct(span, output, base, max(input_current) * nominal)
+        yield f"overshoot_{name}_pct", overshoot
+        yield f"undershoot_{name}_pct", undershoot
+
+
+# four pulses in each range, RANGE falling at 5 us
+CHANNEL_STARTS = ((2.0, 5000), (2.5, 5000), (3.0, 5000), (3.5, 5000),
+                  (7.0, 1000), (7.5, 1000), (8.0, 1000), (8.5, 1000))
+
+
+def channel(folder):
+    run = plots(folder, "channel.raw", 1)[0]
+    time, z, current = run.scale, run.vector("z"), run.vector("iin")
+    for start, nominal in CHANNEL_STARTS:
+        base = measure.mean_over(time, z, (start - 0.1) * US, start * US)
+        span, output = measure.window(time, z, start * US, (start + 0.45) * US)
+        _, input_current = measure.window(time, current, start * US, (start + 0.45) * US)
+        yield "gain_ratio", measure.pulse_gain_ratio(span, output, base, input_current, nominal)
+
+
+def powerup(folder):
+    run = plots(folder, "powerup.raw", 1)[0]
+    time, z = run.scale, run.vector("z")
+    final = measure.mean_over(time, z, 19 * US, 20 * US)
+    yield "settle_us", measure.settle_time(time, z, 5e-3, final) / US
+
+
+def linearity(folder):
+    for figure, name in (("lin_high_pct", "lin_high.raw"), ("lin_low_pct", "lin_low.raw")):
+        sweep = plots(folder, name, 1)[0]
+        yield figure, measure.linearity_pct(sweep.scale, sweep.vector("z"))
+
+
+BENCHES = {function.__name__: function for function in (ac, loop, follower, train, pulse, channel, powerup, linearity)}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: post.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        # every figure is computed before any is printed, so a failure leaves no partial set
+        figures = list(BENCHES[arguments[0]](folder))
+    except (OSError, measure.RawFileError, KeyError, ValueError) as error:
+        print(f"post.py {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
