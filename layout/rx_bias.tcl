@@ -20,6 +20,12 @@ proc tap {net x} {
     lappend track_points($net) $x
 }
 
+# a port rectangle, labelled at the end so that the ports keep the subcircuit's order
+proc port_rect {name layer x1 y1 x2 y2} {
+    global ports
+    set ports($name) [list $layer $x1 $y1 $x2 $y2]
+}
+
 # generator geometry, from a device's lower-left corner
 # MOS strips sit on a pitch of l + 0.29, resistor segments on 0.83
 proc strip_x {x0 l i} {
@@ -103,8 +109,8 @@ foreach {name kind size} {
 }
 
 # rails
-pin VSS metal1 0 0 $width 2.0
-pin VDD metal1 0 [expr {$height - 2.0}] $width $height
+port_rect VSS metal1 0 0 $width 2.0
+port_rect VDD metal1 0 [expr {$height - 2.0}] $width $height
 
 # filter capacitors: drain and source strips down to the ring
 foreach x0 [list 0 $cap_x(NS) $cap_x(PC) $cap_x(NF)] y0 [list $cap_pt_y $south $south $south] {
@@ -134,7 +140,7 @@ via $x $r_top
 wire metal2 $x $r_top $x $pt_y
 wire metal2 0.15 $pt_y $x $pt_y
 via 20.5 $pt_y
-pin PT metal2 0 [expr {$pt_y - 0.5}] 1.0 [expr {$pt_y + 0.5}]
+port_rect PT metal2 0 [expr {$pt_y - 0.5}] 1.0 [expr {$pt_y + 0.5}]
 
 # the other resistor ends up to their tracks
 foreach {segment net} {7 ptd 8 nfd 15 NF 16 IBIAS 23 NS 24 IBIAS 31 PC} {
@@ -151,14 +157,14 @@ foreach net {NS PC NF} {
     via $x $cap_gate_y
     wire metal2 $x $cap_gate_y $x [expr {$height - 0.15}]
     tap $net $x
-    pin $net metal2 [expr {$x - 0.3}] [expr {$height - 1.2}] [expr {$x + 0.3}] $height
+    port_rect $net metal2 [expr {$x - 0.3}] [expr {$height - 1.2}] [expr {$x + 0.3}] $height
 }
 
 # IBIAS pin straight down over the resistor block
 set x [segment_x $resistor_x 20]
 wire metal2 $x 0.15 $x $track(IBIAS)
 tap IBIAS $x
-pin IBIAS metal2 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.2
+port_rect IBIAS metal2 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.2
 
 # NMOS row VSS strap, dropped onto the NS capacitor ring
 set strap_y [expr {$row + 0.265}]
@@ -279,7 +285,7 @@ foreach {key net north} {pf PF 1 pt ptd 0 nc NC 1 nf nfd 0} {
     tap $net $x
     if {$north} {
         wire metal2 $x $track($net) $x [expr {$height - 0.15}]
-        pin $net metal2 [expr {$x - 0.3}] [expr {$height - 1.2}] [expr {$x + 0.3}] $height
+        port_rect $net metal2 [expr {$x - 0.3}] [expr {$height - 1.2}] [expr {$x + 0.3}] $height
     } else {
         wire metal2 $x $track($net) $x $y
     }
@@ -289,4 +295,15 @@ foreach {key net north} {pf PF 1 pt ptd 0 nc NC 1 nf nfd 0} {
 foreach net [array names track_points] {
     set points [lsort -real $track_points($net)]
     wire metal1 [lindex $points 0] $track($net) [lindex $points end] $track($net)
+}
+
+# ports
+# a rail's box also holds the north and south pin labels, so pin alone leaves the rails
+# without class and use: set them by name
+foreach name {IBIAS PT NS NC PC PF NF VDD VSS} {
+    pin $name {*}$ports($name)
+}
+foreach name {IBIAS PT NS NC PC PF NF VDD VSS} use {signal signal signal signal signal signal signal power ground} {
+    port $name class inout
+    port $name use $use
 }
