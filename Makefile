@@ -5,7 +5,7 @@ LEAVES = rx_bias rx_input rx_mirror rx_range rx_follower
 BENCHES = ac noise loop follower train linearity idle channel pulse powerup headroom poles node_a
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables size bench plots layout pex model datasheet check test signoff
+.PHONY: all tables size bench plots layout pex ratio-rc crossings model datasheet check test signoff
 
 all: tables size bench
 
@@ -30,8 +30,20 @@ layout-%:
 	@mkdir -p build/layout
 	cd build/layout && CELL=$* $(MAGIC) ../../layout/batch.tcl > $*.log 2>&1 || { tail -n 30 $*.log; exit 1; }
 
+# capacitance-only netlists of every drawn cell, as sign-off simulates them
+pex:
+	for cell in $(LEAVES); do signoff extract signoff/$$cell.toml || exit 1; done
+
+# the range string once with wire resistance, which capacitance-only sign-off can't see
+ratio-rc:
+	signoff sim signoff/resistance/rx_range.toml string --corner ss_hot,tt
+
+# each leaf's own row at the crossings of the specification's ranges, outside CI
+crossings:
+	$(PYTHON) scripts/crossings.py $(JOBS)
+
 # not built yet; each stands in signoff/pending
-pex model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@false
 

@@ -71,10 +71,11 @@ rect metal2 [expr {$a2 - 1.2}] [expr {$gy + 3.0}] [expr {$b1 + 1.2}] [expr {$bot
 # B2: r4 and r3 bottoms, under the string's ring
 lassign [pad_x 1] c1 c2
 lassign [pad_x 4] d1 d2
+# the B routes carry the signal current in the high range, so they are wide
 set track [expr {$sy - 11.8}]
-rect metal1 [expr {$c1 + 2.0}] [expr {$track - 0.15}] [expr {$c1 + 2.5}] $bot_y2
-rect metal1 [expr {$d1 + 2.0}] [expr {$track - 0.15}] [expr {$d1 + 2.5}] $bot_y2
-rect metal1 [expr {$c1 + 2.0}] [expr {$track - 0.15}] [expr {$d1 + 2.5}] [expr {$track + 0.15}]
+rect metal1 [expr {$c1 + 1.5}] [expr {$track - 0.35}] [expr {$c1 + 2.5}] $bot_y2
+rect metal1 [expr {$d1 + 1.5}] [expr {$track - 0.35}] [expr {$d1 + 2.5}] $bot_y2
+rect metal1 [expr {$c1 + 1.5}] [expr {$track - 0.35}] [expr {$d1 + 2.5}] [expr {$track + 0.35}]
 
 # VREF: r5 bottom, down to the gate source strap and the pin
 lassign [pad_x 5] e1 e2
@@ -83,24 +84,23 @@ rect metal2 [expr {$e1 + 0.6}] 0.0 [expr {$e2 - 0.6}] [expr {$bot_y2 - 0.3}]
 pin VREF metal2 [expr {$e1 + 0.6}] 0.0 [expr {$e2 - 0.6}] 1.0
 
 # B1: r2 and r3 tops, over r1
-set b1_track [expr {$sy + 11.5}]
+set b1_track [expr {$sy + 11.8}]
 lassign [pad_x 2] f1 f2
-rect metal1 [expr {$f1 + 2.0}] $top_y1 [expr {$f1 + 2.5}] [expr {$b1_track + 0.15}]
-rect metal1 [expr {$d1 + 2.0}] $top_y1 [expr {$d1 + 2.5}] [expr {$b1_track + 0.15}]
-rect metal1 [expr {$f1 + 2.0}] [expr {$b1_track - 0.15}] [expr {$d1 + 2.5}] [expr {$b1_track + 0.15}]
+rect metal1 [expr {$f1 + 1.5}] $top_y1 [expr {$f1 + 2.5}] [expr {$b1_track + 0.4}]
+rect metal1 [expr {$d1 + 1.5}] $top_y1 [expr {$d1 + 2.5}] [expr {$b1_track + 0.4}]
+rect metal1 [expr {$f1 + 1.5}] [expr {$b1_track - 0.4}] [expr {$d1 + 2.5}] [expr {$b1_track + 0.4}]
 
 # B3: r4 and r5 tops, over r2 to r3
-set b3_track [expr {$sy + 12.2}]
-rect metal1 [expr {$c1 + 2.0}] $top_y1 [expr {$c1 + 2.5}] [expr {$b3_track + 0.15}]
-rect metal1 [expr {$e1 + 2.0}] $top_y1 [expr {$e1 + 2.5}] [expr {$b3_track + 0.15}]
-rect metal1 [expr {$c1 + 2.0}] [expr {$b3_track - 0.15}] [expr {$e1 + 2.5}] [expr {$b3_track + 0.15}]
+set b3_track [expr {$sy + 13.0}]
+rect metal1 [expr {$c1 + 1.5}] $top_y1 [expr {$c1 + 2.5}] [expr {$b3_track + 0.4}]
+rect metal1 [expr {$e1 + 1.5}] $top_y1 [expr {$e1 + 2.5}] [expr {$b3_track + 0.4}]
+rect metal1 [expr {$c1 + 1.5}] [expr {$b3_track - 0.4}] [expr {$e1 + 2.5}] [expr {$b3_track + 0.4}]
 
-# X: r1 top, out to the west edge above the jumpers
-set x_track [expr {$sy + 13.0}]
-via via1 [expr {$b1 + 2.7}] [expr {$top_y1 + 0.3}] [expr {$b1 + 3.0}] [expr {$top_y2 - 0.3}]
-rect metal2 [expr {$b1 + 2.7}] [expr {$top_y1 + 0.3}] [expr {$b1 + 3.0}] [expr {$x_track + 0.15}]
-rect metal2 0.0 [expr {$x_track - 0.15}] [expr {$b1 + 3.0}] [expr {$x_track + 0.15}]
-pin X metal2 0.0 [expr {$x_track - 0.25}] 1.0 [expr {$x_track + 0.25}]
+# X: r1 top, straight up to the north edge
+# short and wide, because its resistance adds to both ranges and costs ratio
+via via1 [expr {$b1 + 0.6}] [expr {$top_y1 + 0.3}] [expr {$b2 - 0.6}] [expr {$top_y2 - 0.3}]
+rect metal2 [expr {$b1 + 0.6}] [expr {$top_y1 + 0.3}] [expr {$b2 - 0.6}] $top
+pin X metal2 [expr {$b1 + 0.6}] [expr {$top - 1.0}] [expr {$b2 - 0.6}] $top
 
 # dummies, both ends to the string's ring on VSS
 ring_tie string left
