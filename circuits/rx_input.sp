@@ -12,12 +12,18 @@ xtail ts PT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 nf=60 ad=87 as=89.9 
 * bodies on the common source so the source follows Y without body effect
 xin_y ao Y ts ts sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 nf=24 ad=87 as=94.2 pd=6.96 ps=57.5
 xin_ref dn VREF ts ts sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 nf=24 ad=87 as=94.2 pd=6.96 ps=57.5
+* end dummies of the pair row, every terminal on ts
+xdum_pair_w ts ts ts ts sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xdum_pair_e ts ts ts ts sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * mirror load, degenerated
 * 80 Ohm under each side cuts the load's noise to about that of the pair
 * the light degeneration holds DN near 0.67 V at ff_hot, where the pair saturates only below 0.72 V
 xload_ref dn dn dns VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=60.9 pd=11.6 ps=32.18
 xload_y ao dn aos VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=40 ad=58 as=60.9 pd=11.6 ps=32.18
+* end dummies of the load row, every terminal on VSS
+xdum_load_w VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
+xdum_load_e VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
 * two 160 Ohm units in parallel, since the heads alone are 75 Ohm
 xdeg_ref_a dns VSS VSS sky130_fd_pr__res_high_po_5p73 l=1.53
 xdeg_ref_b dns VSS VSS sky130_fd_pr__res_high_po_5p73 l=1.53
@@ -44,8 +50,4 @@ xdeg_shunt_a ys Y VSS sky130_fd_pr__res_high_po_5p73 l=1.53
 xdeg_shunt_b ys Y VSS sky130_fd_pr__res_high_po_5p73 l=1.53
 xdeg_shunt_c ys Y VSS sky130_fd_pr__res_high_po_5p73 l=1.53
 xdeg_shunt_d ys Y VSS sky130_fd_pr__res_high_po_5p73 l=1.53
-
-* wire estimates
-cwire_y Y VSS 40f
-cwire_ao ao VSS 10f
 .ends rx_input
