@@ -15,7 +15,7 @@ proc drain_via {x y} {
 }
 
 # a row of via1 cuts from x1 to x2 at height y, on wide metal
-proc via1_row {x1 x2 y} {
+proc via_row {x1 x2 y} {
     rect m1 [expr {$x1 - 0.03}] [expr {$y - 0.16}] [expr {$x2 + 0.03}] [expr {$y + 0.16}]
     rect m2 [expr {$x1 - 0.03}] [expr {$y - 0.16}] [expr {$x2 + 0.03}] [expr {$y + 0.16}]
     rect via1 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
@@ -24,25 +24,19 @@ proc via1_row {x1 x2 y} {
 # p+ substrate tap on VSS, with or without metal1 over it
 proc tap {x1 y1 x2 y2 {metal 1}} {
     rect psd $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set ym [expr {($y1 + $y2) / 2.0}]
-        set inner [list [expr {$x1 + 0.2}] [expr {$ym - 0.085}] [expr {$x2 - 0.2}] [expr {$ym + 0.085}]]
-    } else {
-        set xm [expr {($x1 + $x2) / 2.0}]
-        set inner [list [expr {$xm - 0.085}] [expr {$y1 + 0.2}] [expr {$xm + 0.085}] [expr {$y2 - 0.2}]]
-    }
     rect li $x1 $y1 $x2 $y2
-    rect psc {*}$inner
+    if {$x2 - $x1 > $y2 - $y1} {
+        set middle [expr {($y1 + $y2) / 2.0}]
+        set cut [list [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]]
+    } else {
+        set middle [expr {($x1 + $x2) / 2.0}]
+        set cut [list [expr {$middle - 0.085}] [expr {$y1 + 0.2}] [expr {$middle + 0.085}] [expr {$y2 - 0.2}]]
+    }
+    rect psc {*}$cut
     if {$metal} {
         rect m1 $x1 $y1 $x2 $y2
-        rect mcon {*}$inner
+        rect mcon {*}$cut
     }
-}
-
-# centre of a placed instance
-proc centre {box} {
-    lassign $box x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
 # outline
@@ -50,11 +44,18 @@ set width 93.8
 set height 48.8
 set rail_vdd 46.3
 
-# load row, one row of nf=4 units, ABAB... mirrored at the centre
+# load row: 20 units of four fingers, ABAB... mirrored at the centre
+# a is xload_ref (DN drains, dns sources), b is xload_y (AO drains, aos sources)
+set load_pattern {a b a b a b a b a b b a b a b a b a b a}
 set row_y 10.945
 set unit_pitch 3.72
-set unit_x0 9.87
-set load_pattern {a b a b a b a b a b b a b a b a b a b a}
+set load_centres {}
+for {set unit 0} {$unit < 20} {incr unit} {
+    lappend load_centres [expr {11.595 + $unit * $unit_pitch}]
+}
+set first [lindex $load_centres 0]
+set last [lindex $load_centres end]
+set dummy_centres {8.665 85.205}
 set bottom_res_y 4.945
 set top_res_y [expr {$bottom_res_y + 6.29}]
 set west_res_x 4.265
@@ -67,26 +68,28 @@ set tail_x 72.885
 set tail_y 34.105
 set shunt_x 7.935
 set shunt_y 39.5
-set shunt_res_x {4.77 11.1}
-set shunt_res_y {29.765 23.475}
 set gain_x 58.975
 set gain_y [expr {$pair_y - 1.6}]
 
-# north pin columns
+# north straps, x ranges
 set y_col {0.9 1.4}
 set m_col {4.9 5.4}
 set sg_col {12.7 13.2}
-set ao_col {14.6 15.1}
+set ao_col {14.75 15.05}
 set vref_col {22.3 22.8}
 set dn_col {57.7 58.1}
 
 # devices
-for {set unit 0} {$unit < 20} {incr unit} {
-    device load$unit sky130_fd_pr__nfet_01v8_lvt [expr {$unit_x0 + $unit * $unit_pitch}] [expr {$row_y - 5.285}] \
+set unit 0
+foreach centre $load_centres {
+    device load$unit sky130_fd_pr__nfet_01v8_lvt [expr {$centre - 1.725}] [expr {$row_y - 5.285}] \
         w 10 l 0.5 nf 4 guard 0 botc 0 viasrc 6
+    incr unit
 }
-device load_dummy_w sky130_fd_pr__nfet_01v8_lvt 7.73 [expr {$row_y - 5.285}] w 10 l 0.5 nf 2 guard 0 botc 0
-device load_dummy_e sky130_fd_pr__nfet_01v8_lvt 84.27 [expr {$row_y - 5.285}] w 10 l 0.5 nf 2 guard 0 botc 0
+foreach centre $dummy_centres side {w e} {
+    device load_dummy_$side sky130_fd_pr__nfet_01v8_lvt [expr {$centre - 0.935}] [expr {$row_y - 5.285}] \
+        w 10 l 0.5 nf 2 guard 0 botc 0
+}
 foreach {name x y} [list deg_ref_a $west_res_x $bottom_res_y deg_y_a $west_res_x $top_res_y \
                         deg_y_b $east_res_x $bottom_res_y deg_ref_b $east_res_x $top_res_y] {
     device $name sky130_fd_pr__res_high_po_5p73 [expr {$x - 2.865}] [expr {$y - 2.845}] l 1.53 guard 0
@@ -98,41 +101,30 @@ device tail sky130_fd_pr__pfet_01v8_lvt [expr {$tail_x - 12.685}] [expr {$tail_y
 device gain sky130_fd_pr__res_high_po_0p35 [expr {$gain_x - 0.175}] [expr {$gain_y - 3.68}] l 3.2 guard 0
 device shunt sky130_fd_pr__nfet_03v3_nvt [expr {$shunt_x - 6.335}] [expr {$shunt_y - 6.29}] \
     w 10 l 0.6 nf 12 guard 1 viasrc 50 viagl 100
-set index 0
-foreach y $shunt_res_y {
-    foreach x $shunt_res_x {
-        device deg_shunt_[lindex {a b c d} $index] sky130_fd_pr__res_high_po_5p73 [expr {$x - 2.865}] [expr {$y - 2.845}] l 1.53 guard 0
-        incr index
-    }
+foreach name {a b c d} x {4.77 11.1 4.77 11.1} y {29.765 29.765 23.475 23.475} {
+    device deg_shunt_$name sky130_fd_pr__res_high_po_5p73 [expr {$x - 2.865}] [expr {$y - 2.845}] l 1.53 guard 0
 }
 
 # rails and substrate ring
+# the ring runs as li alone under the VDD rail
 rect m1 0 0 $width 2
 rect m1 0 $rail_vdd $width $height
 tap 0.3 0.5 [expr {$width - 0.3}] 1.0
-tap 0.3 0.5 0.8 47.8 0
-tap [expr {$width - 0.8}] 0.5 [expr {$width - 0.3}] 47.8 0
 tap 0.3 47.3 [expr {$width - 0.3}] 47.8 0
-rect m1 0.3 0 0.8 [expr {$rail_vdd - 0.3}]
-rect mcon 0.465 1.2 0.635 [expr {$rail_vdd - 0.5}]
-rect m1 [expr {$width - 0.8}] 0 [expr {$width - 0.3}] [expr {$rail_vdd - 0.3}]
-rect mcon [expr {$width - 0.635}] 1.2 [expr {$width - 0.465}] [expr {$rail_vdd - 0.5}]
+foreach x [list 0.3 [expr {$width - 0.8}]] {
+    tap $x 0.5 [expr {$x + 0.5}] 47.8 0
+    rect m1 $x 0 [expr {$x + 0.5}] [expr {$rail_vdd - 0.3}]
+    rect mcon [expr {$x + 0.165}] 1.2 [expr {$x + 0.335}] [expr {$rail_vdd - 0.5}]
+}
 tap 0.3 [expr {$row_y + 6.3}] [expr {$width - 0.3}] [expr {$row_y + 6.8}]
 
-# load row: strips and buses
+# load row buses
+# AO runs alone through the middle of the row, DN above it, the sources below
 set ao_bus [expr {$row_y - 0.155}]
 set dn_bus [expr {$row_y + 2.5}]
 set aos_bus [expr {$row_y - 3.1}]
 set dns_bus [expr {$row_y - 4.475}]
-set load_centres {}
-for {set unit 0} {$unit < 20} {incr unit} {
-    lappend load_centres [expr {$unit_x0 + 1.725 + $unit * $unit_pitch}]
-}
-set first [lindex $load_centres 0]
-set last [lindex $load_centres end]
 rect m2 [expr {[lindex $load_centres 1] - 0.95}] [expr {$ao_bus - 0.15}] [expr {[lindex $load_centres 18] + 0.95}] [expr {$ao_bus + 0.15}]
-rect m2 [expr {$first - 0.95}] [expr {$dn_bus - 0.15}] [expr {$first + 0.95}] [expr {$dn_bus + 0.15}]
-rect m2 [expr {[lindex $load_centres 2] - 0.95}] [expr {$dn_bus - 0.15}] [expr {$last + 0.95}] [expr {$dn_bus + 0.15}]
 rect m2 2.0 [expr {$aos_bus - 0.5}] 88.0 [expr {$aos_bus + 0.5}]
 rect m2 5.0 [expr {$dns_bus - 0.475}] 91.5 [expr {$dns_bus + 0.475}]
 foreach centre $load_centres side $load_pattern {
@@ -148,8 +140,10 @@ foreach centre $load_centres side $load_pattern {
     }
 }
 
-# load gates, one bar over every unit, tied to the DN bus over each ref unit
-# the DN bus is split where the AO strap comes down, and the bar joins the pieces
+# load gates: one bar over the row, tied to the DN bus over every ref unit
+# the DN bus is cut where the AO strap comes down, and the bar joins the two pieces
+rect m2 [expr {$first - 0.95}] [expr {$dn_bus - 0.15}] [expr {$first + 0.95}] [expr {$dn_bus + 0.15}]
+rect m2 [expr {[lindex $load_centres 2] - 0.95}] [expr {$dn_bus - 0.15}] [expr {$last + 0.95}] [expr {$dn_bus + 0.15}]
 rect m1 [expr {$first - 1.415}] [expr {$row_y + 5.0}] [expr {$last + 1.415}] [expr {$row_y + 5.6}]
 foreach centre $load_centres side $load_pattern {
     if {$side eq "a"} {
@@ -159,25 +153,27 @@ foreach centre $load_centres side $load_pattern {
 }
 
 # load dummies on VSS
-foreach centre {8.665 85.205} {
+foreach centre $dummy_centres {
     rect m1 [expr {$centre - 0.905}] [expr {$row_y + 4.5}] [expr {$centre + 0.905}] [expr {$row_y + 5.235}]
     rect m1 [expr {$centre - 0.905}] 1.5 [expr {$centre + 0.905}] [expr {$row_y - 5.0}]
 }
 
-# load degeneration: dns west bottom and east top, aos west top and east bottom
+# load degeneration, crossed: dns at west bottom and east top, aos at west top and east bottom
+# the outer heads go to VSS, the bottom ones on the rail and the top ones on the ring
 foreach x [list $west_res_x $east_res_x] {
     rect m1 [expr {$x - 2.845}] 1.5 [expr {$x + 2.845}] [expr {$bottom_res_y - 0.74}]
 }
 rect m1 0.3 [expr {$top_res_y + 1.0}] [expr {$west_res_x + 2.845}] [expr {$top_res_y + 2.5}]
 rect m1 [expr {$east_res_x - 2.845}] [expr {$top_res_y + 1.0}] [expr {$width - 0.3}] [expr {$top_res_y + 2.5}]
-via1_row 5.2 6.6 $dns_bus
+via_row 5.2 6.6 $dns_bus
 rect m2 2.0 [expr {$aos_bus - 0.5}] 3.0 [expr {$top_res_y - 1.3}]
-via1_row 2.2 2.8 [expr {$top_res_y - 1.7}]
-via1_row 87.0 87.8 [expr {$bottom_res_y + 2.5}]
+via_row 2.2 2.8 [expr {$top_res_y - 1.7}]
+via_row 87.0 87.8 [expr {$bottom_res_y + 2.5}]
 rect m2 90.5 [expr {$dns_bus - 0.475}] 91.5 [expr {$top_res_y - 1.3}]
-via1_row 90.7 91.3 [expr {$top_res_y - 1.7}]
+via_row 90.7 91.3 [expr {$top_res_y - 1.7}]
 
 # input pair: 24 units of two fingers, ABAB... mirrored at the centre, a dummy finger at each end
+# a is xin_y (gate Y on the bottom bar, drain AO), b is xin_ref (gate VREF on the top bar, drain DN)
 set pair_pattern {a b a b a b a b a b a b b a b a b a b a b a b a}
 proc pair_strip {j} {
     return [expr {$::pair_x + ($j - 25) * 0.79}]
@@ -187,71 +183,59 @@ proc pair_gate {k} {
 }
 set ao_pair $pair_y
 set dn_pair [expr {$pair_y - 5.0}]
-set ring_east [expr {$pair_x + 20.32}]
-rect m2 [lindex $ao_col 0] [expr {$ao_pair - 0.15}] [expr {$gain_x + 0.2}] [expr {$ao_pair + 0.15}]
-rect m2 [expr {[pair_strip 4] - 0.2}] [expr {$dn_pair - 0.15}] [expr {$gain_x + 0.2}] [expr {$dn_pair + 0.15}]
-foreach y [list [expr {$pair_y + 2.9}] [expr {$pair_y - 2.9}]] {
-    rect m2 [expr {[pair_strip 0] - 0.2}] [expr {$y - 0.3}] [expr {$ring_east + 0.2}] [expr {$y + 0.3}]
-    via1 $ring_east $y
-}
 set ts_upper [expr {$pair_y + 7.25}]
 set ts_lower [expr {$pair_y - 7.25}]
+set ring_east [expr {$pair_x + 20.32}]
+set top_bar [expr {$pair_y + 13.2}]
+set bottom_bar [expr {$pair_y - 13.55}]
+rect m2 [lindex $ao_col 0] [expr {$ao_pair - 0.15}] [expr {$gain_x + 0.2}] [expr {$ao_pair + 0.15}]
+rect m2 [expr {[pair_strip 4] - 0.2}] [expr {$dn_pair - 0.15}] [expr {$gain_x + 0.2}] [expr {$dn_pair + 0.15}]
 rect m2 [expr {[pair_strip 1] - 0.2}] [expr {$ts_upper - 0.75}] 60.5 [expr {$ts_upper + 0.75}]
 rect m2 [expr {[pair_strip 1] - 0.2}] [expr {$ts_lower - 0.75}] [expr {$ring_east + 0.2}] [expr {$ts_lower + 0.75}]
-via1 $ring_east $ts_upper
-via1 $ring_east $ts_lower
-for {set j 1} {$j < 50} {incr j 2} {
-    foreach y [list [expr {$pair_y + 2.9}] [expr {$pair_y - 2.9}] $ts_upper $ts_lower] {
+foreach y [list $ts_upper $ts_lower] {
+    via1 $ring_east $y
+    for {set j 1} {$j < 50} {incr j 2} {
         via1 [pair_strip $j] $y
     }
 }
-set top_bar [expr {$pair_y + 13.2}]
-set bottom_bar [expr {$pair_y - 13.55}]
-set b_first {}
-set b_last {}
-set a_last {}
 for {set unit 0} {$unit < 24} {incr unit} {
-    set side [lindex $pair_pattern $unit]
     set drain [pair_strip [expr {2 + 2 * $unit}]]
     set left [expr {[pair_gate [expr {1 + 2 * $unit}]] - 0.23}]
     set right [expr {[pair_gate [expr {2 + 2 * $unit}]] + 0.23}]
-    if {$side eq "a"} {
+    if {[lindex $pair_pattern $unit] eq "a"} {
         via1 $drain $ao_pair
         rect m1 $left [expr {$pair_y - 13.2}] $right [expr {$pair_y - 12.705}]
-        set a_last $right
     } else {
         drain_via $drain $dn_pair
         rect m1 $left [expr {$pair_y + 12.705}] $right [expr {$pair_y + 13.2}]
-        if {$b_first eq ""} {set b_first $left}
-        set b_last $right
     }
 }
-rect m1 $b_first $top_bar $b_last [expr {$top_bar + 0.35}]
-rect m1 13.2 $bottom_bar $a_last [expr {$bottom_bar + 0.35}]
+rect m1 [expr {[pair_gate 3] - 0.23}] $top_bar [expr {[pair_gate 46] + 0.23}] [expr {$top_bar + 0.35}]
+rect m1 13.2 $bottom_bar [expr {[pair_gate 48] + 0.23}] [expr {$bottom_bar + 0.35}]
 
 # end strips and dummy gates to the n-well ring, which is on ts
 foreach k {0 49} sign {-1 1} {
-    set g [pair_gate $k]
-    rect li [expr {min($g, $g + $sign * 0.95)}] [expr {$pair_y + 12.735}] [expr {max($g, $g + $sign * 0.95)}] [expr {$pair_y + 12.905}]
+    set gate [pair_gate $k]
     set ring [expr {$pair_x + $sign * 20.32}]
-    rect li [expr {min($ring, $g - $sign * 0.395)}] [expr {$pair_y - 12.0}] [expr {max($ring, $g - $sign * 0.395)}] [expr {$pair_y + 12.0}]
+    rect li [expr {min($gate, $gate + $sign * 0.95)}] [expr {$pair_y + 12.735}] [expr {max($gate, $gate + $sign * 0.95)}] [expr {$pair_y + 12.905}]
+    rect li [expr {min($ring, $gate - $sign * 0.395)}] [expr {$pair_y - 12.0}] [expr {max($ring, $gate - $sign * 0.395)}] [expr {$pair_y + 12.0}]
 }
 
-# gain resistor between the AO and DN buses
+# gain resistor, AO on its top head and DN on its bottom one
 rect m2 [expr {$gain_x - 0.16}] $ao_pair [expr {$gain_x + 0.16}] [expr {$ao_pair + 0.33}]
 via1 $gain_x [expr {$ao_pair + 0.2}]
 via1 $gain_x $dn_pair
+
+# DN down to the load gate bar
 rect m2 [lindex $dn_col 0] [expr {$row_y + 5.0}] [lindex $dn_col 1] [expr {$dn_pair + 0.15}]
 via1 [expr {([lindex $dn_col 0] + [lindex $dn_col 1]) / 2.0}] [expr {$row_y + 5.3}]
 
-# tail: two rows of 30 fingers, gates joined between the rows
+# tail: two rows of 30 fingers, VDD on the even strips, gates joined between the rows
 proc tail_strip {j} {
     return [expr {$::tail_x + ($j - 15) * 0.79}]
 }
-set row1 [expr {$tail_y - 5.59}]
-set row2 [expr {$tail_y + 5.59}]
-set vdd_buses [list [expr {$row1 - 3.25}] [expr {$row2 + 3.25}]]
-set ts_buses [list [expr {$row1 + 3.25}] [expr {$row2 - 3.25}]]
+set vdd_buses [list [expr {$tail_y - 8.84}] [expr {$tail_y + 8.84}]]
+set ts_buses [list [expr {$tail_y - 2.34}] [expr {$tail_y + 2.34}]]
 foreach y $vdd_buses {
     rect m2 60.8 [expr {$y - 0.75}] 86.5 [expr {$y + 0.75}]
     for {set j 0} {$j <= 30} {incr j 2} {via1 [tail_strip $j] $y}
@@ -262,13 +246,13 @@ foreach y $ts_buses {
 }
 rect m2 59.6 [expr {[lindex $ts_buses 0] - 0.75}] 60.5 [expr {$ts_upper + 0.75}]
 rect m2 85.0 [expr {[lindex $vdd_buses 0] - 0.75}] 86.5 [expr {$rail_vdd + 1.0}]
-via1_row 85.2 86.3 [expr {$rail_vdd + 0.6}]
+via_row 85.2 86.3 [expr {$rail_vdd + 0.6}]
 rect m1 [expr {$tail_x - 12.4}] [expr {$tail_y + 11.33}] [expr {$tail_x + 12.4}] [expr {$rail_vdd + 0.1}]
 rect m1 [expr {$tail_x - 11.685}] [expr {$tail_y - 0.385}] 87.6 [expr {$tail_y + 0.385}]
 via1 87.3 $tail_y
 rect m2 87.1 [expr {$tail_y - 0.3}] $width [expr {$tail_y + 0.3}]
 
-# shunt device: M on the odd strips, ys on the even ones
+# shunt device: M on the odd strips, ys on the even ones, gates on the top bar
 proc shunt_strip {j} {
     return [expr {$::shunt_x + ($j - 6) * 0.89}]
 }
@@ -279,27 +263,27 @@ rect m2 [expr {[shunt_strip 0] - 0.2}] [expr {$ys_bus - 0.5}] [expr {[shunt_stri
 for {set j 0} {$j <= 12} {incr j} {
     via1 [shunt_strip $j] [expr {$j % 2 ? $m_bus : $ys_bus}]
 }
-rect m1 [expr {$shunt_x - 5.5 * 0.89 - 0.28}] [expr {$shunt_y + 5.16}] [expr {$shunt_x + 5.5 * 0.89 + 0.28}] [expr {$shunt_y + 5.39}]
+rect m1 [expr {$shunt_x - 5.175}] [expr {$shunt_y + 5.16}] [expr {$shunt_x + 5.175}] [expr {$shunt_y + 5.39}]
 via1 12.95 [expr {$shunt_y + 5.275}]
 rect m1 0.3 [expr {$shunt_y - 0.5}] 2.0 [expr {$shunt_y + 0.5}]
 
-# shunt degeneration: ys in the middle of the block, Y at its top and bottom
+# shunt degeneration: ys plate in the middle of the block, Y heads above and below it
 rect m1 1.925 24.215 13.945 29.025
 rect m1 1.925 20.69 13.945 22.735
 rect m1 1.925 30.505 13.945 32.55
 rect m2 8.6 26.0 9.4 [expr {$ys_bus - 0.5}]
-via1_row 8.7 9.3 28.0
-rect m2 [lindex $y_col 0] 21.4 [lindex $y_col 1] $height
+via_row 8.7 9.3 28.0
 foreach y {21.7 31.5} {
     rect m2 [lindex $y_col 0] [expr {$y - 0.3}] 2.8 [expr {$y + 0.3}]
-    via1_row 2.1 2.6 $y
+    via_row 2.1 2.6 $y
 }
 rect m1 13.2 $bottom_bar 13.9 21.5
 
-# north verticals
+# north straps
+rect m2 [lindex $y_col 0] 21.4 [lindex $y_col 1] $height
 rect m2 [lindex $m_col 0] [expr {$m_bus - 0.2}] [lindex $m_col 1] $height
 rect m2 [lindex $sg_col 0] [expr {$shunt_y + 5.1}] [lindex $sg_col 1] $height
-rect m2 14.75 [expr {$ao_bus - 0.2}] 15.05 $height
+rect m2 [lindex $ao_col 0] [expr {$ao_bus - 0.15}] [lindex $ao_col 1] $height
 rect m2 [lindex $vref_col 0] $top_bar [lindex $vref_col 1] $height
 via1 [expr {([lindex $vref_col 0] + [lindex $vref_col 1]) / 2.0}] [expr {$top_bar + 0.175}]
 
@@ -308,7 +292,7 @@ set top [expr {$height - 1.0}]
 pin Y m2 [lindex $y_col 0] $top [lindex $y_col 1] $height
 pin M m2 [lindex $m_col 0] $top [lindex $m_col 1] $height
 pin SG m2 [lindex $sg_col 0] $top [lindex $sg_col 1] $height
-pin AO m2 [lindex $ao_col 0] $top [lindex $ao_col 1] $height
+pin AO m2 14.6 $top 15.1 $height
 pin VREF m2 [lindex $vref_col 0] $top [lindex $vref_col 1] $height
 pin PT m2 [expr {$width - 1.0}] [expr {$tail_y - 0.3}] $width [expr {$tail_y + 0.3}]
 pin VDD m1 0 $rail_vdd $width $height
