@@ -22,11 +22,13 @@ lassign [strap input 24 0.7 0 [expr {$iy + 1.5}] [expr {$iy + 4.0}]] z1 z2
 rect metal2 $z2 [expr {$iy + 1.5}] [expr {$z_riser + 0.6}] [expr {$iy + 4.0}]
 lassign [strap input 24 0.7 1 [expr {$iy - 4.0}] [expr {$iy - 1.5}]] fa1 fa2
 
-# X on the gate row below the channel, out to the west edge
+# X on the gate row below the channel, down the west edge to the south edge
+# the core stacks this cell over rx_range, so X lands right above the string's top end
 set x_row [gate_strap input 24 0.7 10 -1]
-rect metal1 0.05 [expr {$x_row - 0.115}] [strip input 24 0.7 0] [expr {$x_row + 0.115}]
-via via1 0.1 [expr {$x_row - 0.13}] 0.36 [expr {$x_row + 0.13}]
-pin X metal2 0.0 [expr {$x_row - 0.5}] 0.5 [expr {$x_row + 0.5}]
+rect metal1 0.1 [expr {$x_row - 0.115}] [strip input 24 0.7 0] [expr {$x_row + 0.115}]
+via via1 0.15 [expr {$x_row - 0.13}] 0.45 [expr {$x_row + 0.13}]
+rect metal2 0.15 0.0 0.45 [expr {$x_row + 0.17}]
+pin X metal2 0.15 0.0 0.45 1.0
 
 # input well to Z
 ring_tie input top
