@@ -142,3 +142,46 @@ proc gate_strap {name nf length width side} {
     rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
     return $y
 }
+
+# port rectangles of a built cell, from its .mag in the working folder: name -> {layer x1 y1 x2 y2}
+proc ports_of {cell} {
+    set file [open $cell.mag]
+    set result [dict create]
+    foreach line [split [read $file] "\n"] {
+        if {[lindex $line 0] eq "flabel"} {
+            set box {}
+            foreach value [lrange $line 2 5] {
+                lappend box [um $value]
+            }
+            dict set result [lindex $line end] [list [lindex $line 1] {*}$box]
+        }
+    }
+    close $file
+    return $result
+}
+
+# a cell placed with its lower-left corner at x y; its ports come back shifted into the parent
+proc place {cell name x y} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [grid $x] [grid $y]
+    identify $name
+    set shifted [dict create]
+    dict for {port shape} [ports_of $cell] {
+        lassign $shape layer x1 y1 x2 y2
+        dict set shifted $port [list $layer [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
+    }
+    return $shifted
+}
+
+# contacts from one metal up to another over one area, each layer drawn over the whole area
+proc stack {from to x1 y1 x2 y2} {
+    set metals {metal1 metal2 metal3 metal4}
+    set cuts {via1 via2 via3}
+    set low [lsearch $metals $from]
+    set high [lsearch $metals $to]
+    for {set level $low} {$level < $high} {incr level} {
+        rect [lindex $metals $level] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+        rect [lindex $metals [expr {$level + 1}]] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+        rect [lindex $cuts $level] $x1 $y1 $x2 $y2
+    }
+}

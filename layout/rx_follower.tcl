@@ -1,20 +1,21 @@
 # rx_follower: shunt row at the bottom, input device in its own well, top source under VDD
 
-set width 31.0
+set width 33.0
 set top 41.2
-set z_riser 29.2
+set z_riser 31.2
 
 # bottom row
-device sink sky130_fd_pr__nfet_01v8 1.0 3.0 w 5 l 1 nf 3 guard 1
-device shunt sky130_fd_pr__nfet_01v8_lvt 7.5 3.0 w 5 l 0.15 nf 8 guard 1
-device rcomp sky130_fd_pr__res_high_po_1p41 14.0 3.0 l 3 guard 1
-device ccomp sky130_fd_pr__cap_mim_m3_1 19.0 2.6 w 8 l 8
+# the sink starts 3 um in, so X, PF and NF reach the south edge with room for the core's vias
+device sink sky130_fd_pr__nfet_01v8 3.0 3.0 w 5 l 1 nf 3 guard 1
+device shunt sky130_fd_pr__nfet_01v8_lvt 9.8 3.0 w 5 l 0.15 nf 8 guard 1
+device rcomp sky130_fd_pr__res_high_po_1p41 16.3 3.0 l 3 guard 1
+device ccomp sky130_fd_pr__cap_mim_m3_1 21.0 2.6 w 8 l 8
 
 # input device, n-well on Z
-device input sky130_fd_pr__pfet_01v8_lvt 1.2 12.9 w 10 l 0.7 nf 24 guard 1
+device input sky130_fd_pr__pfet_01v8_lvt 2.0 12.9 w 10 l 0.7 nf 24 guard 1
 
 # top source, n-well on VDD
-device source sky130_fd_pr__pfet_01v8_lvt 1.2 26.5 w 10 l 0.5 nf 24 guard 1
+device source sky130_fd_pr__pfet_01v8_lvt 2.0 26.5 w 10 l 0.5 nf 24 guard 1
 
 # input device straps, Z on the outer strips
 lassign [center input] ix iy
@@ -50,53 +51,59 @@ rect metal1 [expr {$s_x1 + 1.0}] [expr {$s_y2 - 0.38}] [expr {$s_x2 - 1.0}] $top
 
 # PF up the west side to the top source's gate row
 set pf_row [gate_strap source 24 0.5 10 -1]
-rect metal1 0.8 [expr {$pf_row - 0.115}] [strip source 24 0.5 0] [expr {$pf_row + 0.115}]
-via via1 0.8 [expr {$pf_row - 0.13}] 1.1 [expr {$pf_row + 0.13}]
-rect metal2 0.8 0.0 1.1 [expr {$pf_row + 0.17}]
-pin PF metal2 0.8 0.0 1.1 1.0
+rect metal1 1.5 [expr {$pf_row - 0.115}] [strip source 24 0.5 0] [expr {$pf_row + 0.115}]
+via via1 1.5 [expr {$pf_row - 0.13}] 1.8 [expr {$pf_row + 0.13}]
+rect metal2 1.5 0.0 1.8 [expr {$pf_row + 0.17}]
+pin PF metal2 1.5 0.0 1.8 1.0
 
 # sink, FA on the odd strips, VSS on the even
 lassign [center sink] kx ky
+lassign [bounds sink] k_x1 k_y1 k_x2 k_y2
 lassign [strap sink 3 1 0 [expr {$ky - 2.1}] [expr {$ky - 0.6}]] k1 k2
-rect metal2 $k2 [expr {$ky - 2.1}] 6.0 [expr {$ky - 0.6}]
-rect metal2 5.6 1.0 6.0 [expr {$ky - 0.6}]
-via via1 5.6 1.0 6.0 1.6
+rect metal2 $k2 [expr {$ky - 2.1}] [expr {$k_x1 + 5.0}] [expr {$ky - 0.6}]
+rect metal2 [expr {$k_x1 + 4.6}] 1.0 [expr {$k_x1 + 5.0}] [expr {$ky - 0.6}]
+via via1 [expr {$k_x1 + 4.6}] 1.0 [expr {$k_x1 + 5.0}] 1.6
+set fa_x [expr {$k_x2 + 0.3}]
 lassign [strap sink 3 1 1 [expr {$ky + 0.6}] [expr {$ky + 2.1}]] f1 f2
-rect metal2 $f2 [expr {$ky + 0.6}] 7.2 [expr {$ky + 2.1}]
+rect metal2 $f2 [expr {$ky + 0.6}] [expr {$fa_x + 0.4}] [expr {$ky + 2.1}]
 set nf_row [gate_strap sink 3 1 5 -1]
-rect metal1 1.43 [expr {$nf_row - 0.115}] [strip sink 3 1 0] [expr {$nf_row + 0.115}]
-via via1 1.47 [expr {$nf_row - 0.13}] 1.73 [expr {$nf_row + 0.13}]
-rect metal2 1.43 0.0 1.77 [expr {$nf_row + 0.17}]
-pin NF metal2 1.43 0.0 1.77 1.0
+set nf_x [expr {$k_x1 + 0.43}]
+rect metal1 $nf_x [expr {$nf_row - 0.115}] [strip sink 3 1 0] [expr {$nf_row + 0.115}]
+via via1 [expr {$nf_x + 0.04}] [expr {$nf_row - 0.13}] [expr {$nf_x + 0.3}] [expr {$nf_row + 0.13}]
+rect metal2 $nf_x 0.0 [expr {$nf_x + 0.34}] [expr {$nf_row + 0.17}]
+pin NF metal2 $nf_x 0.0 [expr {$nf_x + 0.34}] 1.0
 ring_tie sink bottom 0.4
-rect metal1 4.5 1.0 5.0 3.38
+rect metal1 [expr {$k_x1 + 3.5}] 1.0 [expr {$k_x1 + 4.0}] 3.38
 
 # FA down between the sink and the shunt
-rect metal2 6.8 0.0 7.2 [expr {$iy - 1.5}]
-rect metal2 $fa1 [expr {$iy - 4.0}] 7.2 [expr {$iy - 1.5}]
-pin FA metal2 6.8 0.0 7.2 1.0
+rect metal2 $fa_x 0.0 [expr {$fa_x + 0.4}] [expr {$iy - 1.5}]
+rect metal2 $fa1 [expr {$iy - 4.0}] [expr {$fa_x + 0.4}] [expr {$iy - 1.5}]
+pin FA metal2 $fa_x 0.0 [expr {$fa_x + 0.4}] 1.0
 
 # shunt, Z on the odd strips, VSS on the even
 lassign [center shunt] hx hy
+lassign [bounds shunt] h_x1 h_y1 h_x2 h_y2
 strap shunt 8 0.15 0 [expr {$hy - 2.1}] [expr {$hy - 0.6}]
-rect metal2 12.0 1.0 12.4 [expr {$hy - 0.6}]
-via via1 12.0 1.0 12.4 1.6
+rect metal2 [expr {$h_x1 + 4.5}] 1.0 [expr {$h_x1 + 4.9}] [expr {$hy - 0.6}]
+via via1 [expr {$h_x1 + 4.5}] 1.0 [expr {$h_x1 + 4.9}] 1.6
 lassign [strap shunt 8 0.15 1 [expr {$hy + 0.6}] [expr {$hy + 2.1}]] h1 h2
 rect metal2 $h2 [expr {$hy + 0.6}] [expr {$z_riser + 0.6}] [expr {$hy + 2.1}]
 ring_tie shunt bottom 0.4
-rect metal1 9.0 1.0 9.5 3.38
+rect metal1 [expr {$h_x1 + 1.5}] 1.0 [expr {$h_x1 + 2.0}] 3.38
 
 # FG: both gate rows, the compensation resistor and the pin
 set fg_top [gate_strap shunt 8 0.15 5 1]
 set fg_bottom [gate_strap shunt 8 0.15 5 -1]
-rect metal1 [strip shunt 8 0.15 8] [expr {$fg_top - 0.115}] 13.5 [expr {$fg_top + 0.115}]
-rect metal1 7.6 [expr {$fg_bottom - 0.115}] 13.5 [expr {$fg_bottom + 0.115}]
-rect metal1 13.2 [expr {$fg_bottom - 0.115}] 13.5 [expr {$fg_top + 0.115}]
+set fg_east [expr {$h_x2 + 0.2}]
+set fg_x [expr {$h_x1 + 0.1}]
+rect metal1 [strip shunt 8 0.15 8] [expr {$fg_top - 0.115}] [expr {$fg_east + 0.3}] [expr {$fg_top + 0.115}]
+rect metal1 $fg_x [expr {$fg_bottom - 0.115}] [expr {$fg_east + 0.3}] [expr {$fg_bottom + 0.115}]
+rect metal1 $fg_east [expr {$fg_bottom - 0.115}] [expr {$fg_east + 0.3}] [expr {$fg_top + 0.115}]
 lassign [center rcomp] rx ry
-rect metal1 13.2 [expr {$ry - 3.0}] $rx [expr {$ry - 2.5}]
-via via1 7.6 [expr {$fg_bottom - 0.13}] 8.0 [expr {$fg_bottom + 0.13}]
-rect metal2 7.6 0.0 8.0 [expr {$fg_bottom + 0.17}]
-pin FG metal2 7.6 0.0 8.0 1.0
+rect metal1 $fg_east [expr {$ry - 3.0}] $rx [expr {$ry - 2.5}]
+via via1 $fg_x [expr {$fg_bottom - 0.13}] [expr {$fg_x + 0.4}] [expr {$fg_bottom + 0.13}]
+rect metal2 $fg_x 0.0 [expr {$fg_x + 0.4}] [expr {$fg_bottom + 0.17}]
+pin FG metal2 $fg_x 0.0 [expr {$fg_x + 0.4}] 1.0
 ring_tie rcomp bottom 0.4
 
 # compensation: resistor top to the capacitor's top plate, up through metal4
