@@ -82,6 +82,12 @@ proc mcon_at {x y} {
     centred mcon $x $y 0.17 0.17
 }
 
+# a diffusion contact run along a stripe, with its li1
+proc contact_run {type x y1 y2} {
+    rect $type [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect locali [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
+}
+
 # a tap strip with its contact and li1 along the middle
 proc tap_strip {tap contact x1 y1 x2 y2} {
     rect $tap $x1 $y1 $x2 $y2
@@ -101,16 +107,16 @@ set width 69.2
 set height 100.6
 
 # west spines and columns, outside in
-set m_spine {2.1 2.6}
-set y_route {3.0 3.5}
-set min_spine {3.1 3.6}
+set m_spine {1.2 1.7}
+set y_route {2.5 3.0}
+set min_spine {2.3 2.7}
+set mout_spine {3.3 3.7}
 set vdd_west {4.1 4.6}
 set pcas_spine {5.14 5.54}
 
-# east spines and columns, inside out
+# east column and the X spine, clear of both the column and the ring
 set vdd_east {65.0 65.5}
-set mout_spine {66.2 66.6}
-set x_spine {67.3 67.7}
+set x_spine {66.85 67.15}
 
 # cascode rows
 set pitch 4.2
@@ -154,7 +160,7 @@ tap_strip psubdiff psubdiffcont 0.15 0.15 $ring_in [expr {$height - 0.15}]
 tap_strip psubdiff psubdiffcont [expr {$width - $ring_in}] 0.15 [expr {$width - 0.15}] [expr {$height - 0.15}]
 rect mcon 0.8 0.365 [expr {$width - 0.8}] 0.535
 foreach x {0.45 68.75} {
-    rect metal1 [expr {$x - 0.45}] 0 [expr {$x + 0.45}] [expr {$height - 2.3}]
+    rect metal1 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] [expr {$height - 2.3}]
     rect mcon [expr {$x - 0.085}] 0.8 [expr {$x + 0.085}] [expr {$height - 2.6}]
 }
 
@@ -179,10 +185,16 @@ foreach column [list $vdd_west $vdd_east] {
 }
 
 # cascode rows, 12 units and a dummy at each end
-# the middle stripes (M, X) stay on li1 to keep their capacitance down
-set cascode {w 10 l 1.5 nf 2 guard 0 viasrc 0}
+# every stripe is contacted over its middle 2 um only, since li1 beside the gates loads M and X;
+# X takes its bar there, and M, min and mout take short contacts near the stripe ends,
+# so that no other bar runs within 3 um of X
+set cascode {w 10 l 1.5 nf 2 guard 0 diffcov 20 viasrc 0 viadrn 0}
 set cascode_dummy {w 10 l 1.5 nf 2 guard 0 viasrc 0 viadrn 0 viagate 0}
 set last_active [unit_x 12]
+set m_offset -3.8
+set min_offset -2.4
+set mout_offset 3.8
+set x_offset 0.8
 
 foreach y $row_y row {0 1 2 3} {
     set in_units {}
@@ -202,28 +214,41 @@ foreach y $row_y row {0 1 2 3} {
             continue
         }
         place cas_${side}_${row}_$index sky130_fd_pr__pfet_01v8_lvt $x $y {*}$cascode
+        foreach outer [list [expr {$x - 1.79}] [expr {$x + 1.79}]] {
+            if {$side eq "in"} {
+                contact_run pdiffc $outer [expr {$y - 3.3}] [expr {$y - 1.45}]
+            } else {
+                contact_run pdiffc $outer [expr {$y + 3.0}] [expr {$y + 4.6}]
+            }
+        }
         if {$side eq "in"} {
             lappend in_units $x
-            via1_at [expr {$x - 1.79}] [expr {$y - 1.2}]
-            via1_at [expr {$x + 1.79}] [expr {$y - 1.2}]
-            stack_at $x [expr {$y - 3.6}]
+            contact_run pdiffc $x [expr {$y - 4.6}] [expr {$y - 3.0}]
+            stack_at [expr {$x - 1.79}] [expr {$y + $min_offset}]
+            stack_at [expr {$x + 1.79}] [expr {$y + $min_offset}]
+            stack_at $x [expr {$y + $m_offset}]
         } else {
             lappend out_units $x
-            via1_at [expr {$x - 1.79}] [expr {$y + 1.2}]
-            via1_at [expr {$x + 1.79}] [expr {$y + 1.2}]
-            stack_at $x [expr {$y + 3.6}]
+            stack_at [expr {$x - 1.79}] [expr {$y + $mout_offset}]
+            stack_at [expr {$x + 1.79}] [expr {$y + $mout_offset}]
+            stack_at $x [expr {$y + $x_offset}]
         }
     }
 
-    # row bars: M and min run west, mout and X east
+    # row bars: M, min and mout run west, X east
     set east_in [tcl::mathfunc::max {*}$in_units]
     set west_out [tcl::mathfunc::min {*}$out_units]
-    rect metal2 [lindex $m_spine 0] [expr {$y - 3.76}] [expr {$east_in + 0.18}] [expr {$y - 3.44}]
-    rect metal2 [lindex $min_spine 0] [expr {$y - 1.36}] [expr {$east_in + 1.97}] [expr {$y - 1.04}]
-    via1_at [expr {[lindex $min_spine 0] + 0.25}] [expr {$y - 1.2}]
-    rect metal2 [expr {$west_out - 1.97}] [expr {$y + 1.04}] [lindex $mout_spine 1] [expr {$y + 1.36}]
-    via1_at [expr {[lindex $mout_spine 0] + 0.2}] [expr {$y + 1.2}]
-    rect metal2 [expr {$west_out - 0.18}] [expr {$y + 3.44}] [lindex $x_spine 1] [expr {$y + 3.76}]
+    set y_m [expr {$y + $m_offset}]
+    set y_min [expr {$y + $min_offset}]
+    set y_mout [expr {$y + $mout_offset}]
+    set y_x [expr {$y + $x_offset}]
+    rect metal2 [lindex $m_spine 0] [expr {$y_m - 0.16}] [expr {$east_in + 0.18}] [expr {$y_m + 0.16}]
+    rect metal2 [lindex $min_spine 0] [expr {$y_min - 0.16}] [expr {$east_in + 1.97}] [expr {$y_min + 0.16}]
+    via1_at [expr {[lindex $min_spine 0] + 0.25}] $y_min
+    set east_out [tcl::mathfunc::max {*}$out_units]
+    rect metal2 [lindex $mout_spine 0] [expr {$y_mout - 0.16}] [expr {$east_out + 1.97}] [expr {$y_mout + 0.16}]
+    via1_at [expr {[lindex $mout_spine 0] + 0.2}] $y_mout
+    rect metal2 [expr {$west_out - 0.18}] [expr {$y_x - 0.07}] [lindex $x_spine 1] [expr {$y_x + 0.07}]
 }
 
 # cascode gate bars between the rows, joined on the west spine
@@ -251,12 +276,12 @@ for {set stripe 0} {$stripe <= 18} {incr stripe} {
         set min_east $x
     } else {
         via1_at $x [expr {$mirror_y + 2.5}]
-        if {![info exists mout_west]} {set mout_west $x}
+        set mout_east $x
     }
 }
 rect metal2 [lindex $min_spine 0] [expr {$mirror_y - 2.66}] [expr {$min_east + 0.18}] [expr {$mirror_y - 2.34}]
 via1_at [expr {[lindex $min_spine 0] + 0.25}] [expr {$mirror_y - 2.5}]
-rect metal2 [expr {$mout_west - 0.18}] [expr {$mirror_y + 2.34}] [lindex $mout_spine 1] [expr {$mirror_y + 2.66}]
+rect metal2 [lindex $mout_spine 0] [expr {$mirror_y + 2.34}] [expr {$mout_east + 0.18}] [expr {$mirror_y + 2.66}]
 via1_at [expr {[lindex $mout_spine 0] + 0.2}] [expr {$mirror_y + 2.5}]
 
 # mirror gates to M; the dummy fingers tie to their VDD stripes
@@ -275,17 +300,17 @@ foreach side {-1 1} {
 
 # spines
 rect metal2 [lindex $m_spine 0] 0 [lindex $m_spine 1] [expr {$mirror_y - 6.34}]
-rect metal1 [lindex $min_spine 0] [expr {$row1 - 1.4}] [lindex $min_spine 1] [expr {$mirror_y - 2.3}]
-rect metal1 [lindex $mout_spine 0] [expr {$row1 + 1.0}] [lindex $mout_spine 1] [expr {$mirror_y + 2.7}]
-set x_bar_y 33.5
-rect metal2 [lindex $x_spine 0] [expr {$x_bar_y - 0.16}] [lindex $x_spine 1] [expr {$row4 + 3.76}]
+rect metal1 [lindex $min_spine 0] [expr {$row1 + $min_offset - 0.2}] [lindex $min_spine 1] [expr {$mirror_y - 2.3}]
+rect metal1 [lindex $mout_spine 0] [expr {$row1 + $mout_offset - 0.2}] [lindex $mout_spine 1] [expr {$mirror_y + 2.7}]
+set x_bar_y [expr {$csc_y + 4.2}]
+rect metal2 [lindex $x_spine 0] [expr {$x_bar_y - 0.07}] [lindex $x_spine 1] [expr {$row4 + $x_offset + 0.07}]
 
 # Y and X sinks (A B B A) under their cascodes, dummies at the ends
 # sinks drain on the outer stripes so each joins the cascode source straight above it
 set sink_a {w 10 l 1 nf 2 guard 0 topc 0 viasrc 0}
 set sink_b {w 10 l 1 nf 4 guard 0 topc 0 viasrc 0}
-set csc_a {w 20 l 1 nf 2 guard 0 topc 0 viasrc 0 viagate 0}
-set csc_b {w 20 l 1 nf 4 guard 0 topc 0 viasrc 0 viagate 0}
+set csc_a {w 20 l 1 nf 2 guard 0 topc 0 diffcov 50 viasrc 0 viadrn 0 viagate 0}
+set csc_b {w 20 l 1 nf 4 guard 0 topc 0 diffcov 50 viasrc 0 viadrn 0 viagate 0}
 set a_west [expr {$stack_x - 4.76}]
 set a_east [expr {$stack_x + 4.76}]
 set nfet sky130_fd_pr__nfet_01v8
@@ -322,8 +347,10 @@ foreach x [list $a_west $a_east] {
 }
 
 # each sink drain straight up into its cascode source
+# the cascodes are contacted over their middle 10 um only, which halves the li1 on X and Y
 foreach x [list [expr {$a_west - 1.29}] [expr {$a_west + 1.29}] [expr {$stack_x - 2.58}] $stack_x [expr {$stack_x + 2.58}] [expr {$a_east - 1.29}] [expr {$a_east + 1.29}]] {
-    rect metal1 [expr {$x - 0.115}] [expr {$sink_y + 4.9}] [expr {$x + 0.115}] [expr {$csc_y - 9.9}]
+    rect metal1 [expr {$x - 0.115}] [expr {$sink_y + 4.9}] [expr {$x + 0.115}] [expr {$csc_y + 4.9}]
+    rect mcon [expr {$x - 0.085}] [expr {$csc_y - 4.8}] [expr {$x + 0.085}] [expr {$csc_y + 4.8}]
 }
 
 # cascode gates on NC, li1 under the drain joins and the east dummy
@@ -334,21 +361,21 @@ rect metal2 [expr {$nc_x - 0.25}] 0 [expr {$nc_x + 0.25}] [expr {$csc_y - 10.145
 
 # cascode ties and outputs
 foreach x [list [expr {$a_west - 1.29}] [expr {$a_west + 1.29}] [expr {$a_east - 1.29}] [expr {$a_east + 1.29}]] {
-    via1_at $x 21.5
+    via1_at $x [expr {$csc_y - 1.8}]
 }
-rect metal2 [expr {$a_west - 1.47}] 21.34 [expr {$a_east + 1.47}] 21.66
+rect metal2 [expr {$a_west - 1.47}] [expr {$csc_y - 1.96}] [expr {$a_east + 1.47}] [expr {$csc_y - 1.64}]
 foreach x [list [expr {$stack_x - 2.58}] $stack_x [expr {$stack_x + 2.58}]] {
-    via1_at $x 26.0
+    via1_at $x [expr {$csc_y + 0.8}]
 }
-rect metal2 [expr {$stack_x - 2.76}] 25.84 [expr {$stack_x + 2.76}] 26.16
-set y_bar_y 17.0
+rect metal2 [expr {$stack_x - 2.76}] [expr {$csc_y + 0.64}] [expr {$stack_x + 2.76}] [expr {$csc_y + 0.96}]
+set y_bar_y [expr {$csc_y - 4.4}]
 stack_at $a_west $y_bar_y
 stack_at $a_east $y_bar_y
 rect metal2 [lindex $y_route 0] [expr {$y_bar_y - 0.16}] [expr {$a_east + 0.18}] [expr {$y_bar_y + 0.16}]
 rect metal2 [lindex $y_route 0] 0 [lindex $y_route 1] [expr {$y_bar_y + 0.16}]
 stack_at [expr {$stack_x - 1.29}] $x_bar_y
 stack_at [expr {$stack_x + 1.29}] $x_bar_y
-rect metal2 [expr {$stack_x - 1.47}] [expr {$x_bar_y - 0.16}] [lindex $x_spine 1] [expr {$x_bar_y + 0.16}]
+rect metal2 [expr {$stack_x - 1.47}] [expr {$x_bar_y - 0.07}] $width [expr {$x_bar_y + 0.07}]
 
 # degeneration resistors, dummy Ry Rx dummy
 set res {l 10.6 guard 0}
@@ -401,7 +428,7 @@ rect metal2 [lindex $m_spine 0] [expr {$follow_y - 3.435}] 3.78 [expr {$follow_y
 
 # ports, in the order of the subcircuit
 pin M metal2 [lindex $m_spine 0] 0 [lindex $m_spine 1] 1.0
-pin X metal2 [lindex $x_spine 0] [expr {$x_bar_y - 0.5}] $width [expr {$x_bar_y + 0.5}]
+pin X metal2 [expr {$width - 1.0}] [expr {$x_bar_y - 0.25}] $width [expr {$x_bar_y + 0.25}]
 pin Y metal2 [lindex $y_route 0] 0 [lindex $y_route 1] 1.0
 pin PC metal2 [expr {$cas_sink_x - 0.25}] 0 [expr {$cas_sink_x + 0.25}] 1.0
 pin NS metal2 [expr {$stack_x - 0.25}] 0 [expr {$stack_x + 0.25}] 1.0
