@@ -13,6 +13,10 @@ ishunt m 0 dc 70u ac 1
 vx x 0 0.75
 vy y 0 0.6
 
+* a plain Newton start lands on a false operating point with M far below ground,
+* so the operating point starts from gmin stepping
+.option noopiter
+
 .control
 set num_threads=1
 save m x vx#branch

@@ -31,9 +31,4 @@ xdeg_y sry VSS VSS sky130_fd_pr__res_high_po_1p41 l=10.6
 xdeg_x srx VSS VSS sky130_fd_pr__res_high_po_1p41 l=10.6
 xcsc_y Y NC sy VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.7
 xcsc_x X NC sx VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.7
-
-* wire estimates
-cwire_m M VSS 20f
-cwire_x X VSS 30f
-cwire_pcas pcas VSS 15f
 .ends rx_mirror
