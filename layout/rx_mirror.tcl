@@ -186,15 +186,15 @@ foreach column [list $vdd_west $vdd_east] {
 
 # cascode rows, 12 units and a dummy at each end
 # every stripe is contacted over its middle 2 um only, since li1 beside the gates loads M and X;
-# X takes its bar there, and M, min and mout take short contacts near the stripe ends,
-# so that no other bar runs within 3 um of X
+# X takes its bar there, M takes a short contact near the bottom end and min and mout near the
+# top, so that no other bar runs within 3 um of X
 set cascode {w 10 l 1.5 nf 2 guard 0 diffcov 20 viasrc 0 viadrn 0}
 set cascode_dummy {w 10 l 1.5 nf 2 guard 0 viasrc 0 viadrn 0 viagate 0}
 set last_active [unit_x 12]
 set m_offset -3.8
-set min_offset -2.4
-set mout_offset 3.8
-set x_offset 0.8
+set min_offset 4.2
+set mout_offset 3.4
+set x_offset 0.0
 
 foreach y $row_y row {0 1 2 3} {
     set in_units {}
@@ -215,11 +215,7 @@ foreach y $row_y row {0 1 2 3} {
         }
         place cas_${side}_${row}_$index sky130_fd_pr__pfet_01v8_lvt $x $y {*}$cascode
         foreach outer [list [expr {$x - 1.79}] [expr {$x + 1.79}]] {
-            if {$side eq "in"} {
-                contact_run pdiffc $outer [expr {$y - 3.3}] [expr {$y - 1.45}]
-            } else {
-                contact_run pdiffc $outer [expr {$y + 3.0}] [expr {$y + 4.6}]
-            }
+            contact_run pdiffc $outer [expr {$y + 3.0}] [expr {$y + 4.6}]
         }
         if {$side eq "in"} {
             lappend in_units $x
