@@ -1,12 +1,12 @@
 # rx_mirror: cascoded PMOS mirror M to X, matched Y and X sinks
-# the generator procs place devices by their origin, so coordinates below are device centres
+# device positions below are diffusion centres, in microns
 
 # own drawing steps
 
-# every generated cell, keyed by its parameters, with its bounding box in its own coordinates
+# generated cells by parameter set
 array set generated {}
 
-# one kit device with its diffusion centred on cx cy; identical devices share one generated cell
+# a kit device centred on its diffusion; repeats reuse the first generated cell
 proc place {name type cx cy args} {
     global generated
     set key [list $type {*}$args]
@@ -69,26 +69,20 @@ proc via1_at {x y} {
     centred via1 $x $y 0.26 0.26
 }
 
-# li1 to metal2 on a stripe or bar without metal1 of its own
+# li1 to metal2 stack
 proc stack_at {x y} {
     centred metal1 $x $y 0.32 0.42
     centred mcon $x $y 0.17 0.17
     via1_at $x $y
 }
 
-# li1 to metal1 only
-proc mcon_at {x y} {
-    centred metal1 $x $y 0.29 0.29
-    centred mcon $x $y 0.17 0.17
-}
-
-# a diffusion contact run along a stripe, with its li1
+# diffusion contact run
 proc contact_run {type x y1 y2} {
     rect $type [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
     rect locali [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
 }
 
-# a tap strip with its contact and li1 along the middle
+# tap strip
 proc tap_strip {tap contact x1 y1 x2 y2} {
     rect $tap $x1 $y1 $x2 $y2
     if {$x2 - $x1 > $y2 - $y1} {
@@ -114,7 +108,7 @@ set mout_spine {3.3 3.7}
 set vdd_west {4.1 4.6}
 set pcas_spine {5.14 5.54}
 
-# east column and the X spine, clear of both the column and the ring
+# east column and X spine
 set vdd_east {65.0 65.5}
 set x_spine {66.85 67.15}
 
@@ -140,7 +134,7 @@ proc unit_x {index} {
     return [expr {$array_west + $pitch / 2.0 + $pitch * $index}]
 }
 
-# rows 1 and 4 start with the input side, rows 2 and 3 with the output side
+# rows 1 and 4 start with the input side and rows 2 and 3 with the output side, so both share one centroid
 proc unit_side {row index} {
     if {$index == 0 || $index == 13} {return dummy}
     set odd [expr {$index % 2}]
@@ -164,7 +158,7 @@ foreach x {0.45 68.75} {
     rect mcon [expr {$x - 0.085}] 0.8 [expr {$x + 0.085}] [expr {$height - 2.6}]
 }
 
-# n-well and its taps: under the rail, across the rows and down both ends
+# n-well and its taps
 set well_bottom 37.2
 set well_top [expr {$height - 1.2}]
 rect nwell 3.9 $well_bottom 65.7 $well_top
