@@ -24,7 +24,7 @@ plots:
 # every cell from nothing, leaves first
 layout:
 	rm -rf build/layout
-	$(MAKE) --no-print-directory $(addprefix layout-,$(LEAVES))
+	$(MAKE) --no-print-directory $(addprefix layout-,$(LEAVES) rx_core rx_channel)
 
 layout-%:
 	@mkdir -p build/layout

@@ -17,8 +17,8 @@ ac dec 40 1e5 1e10
 * q is the unit resistor's current, high over low; it falls short of 1 by the share lost to r_x
 let vxh = abs(ac1.v(xdut.x)[0] - ac1.v(vref)[0])
 let vxl = abs(ac2.v(xdut.x)[0] - ac2.v(vref)[0])
-let vah = abs(ac1.v(xdut.xcore.xrange.a)[0] - ac1.v(vref)[0])
-let val = abs(ac2.v(xdut.xcore.xrange.a)[0] - ac2.v(vref)[0])
+let vah = abs(ac1.v(xdut.xcore.xrange_a)[0] - ac1.v(vref)[0])
+let val = abs(ac2.v(xdut.xcore.xrange_a)[0] - ac2.v(vref)[0])
 let q = (vxh - vah)/(vxl - val)
 let gx = (1 - q)/(vxh - q*vxl)
 let rx_mohm = 1e-6/gx

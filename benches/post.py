@@ -48,41 +48,52 @@ def follower(folder):
     yield from margins(folder, "follower.raw")
 
 
-# both ranges: base before 2 us, pulses every 20 ns, each gap ending where the next pulse starts
+# every transient bench starts its pulses at 0.3 us from the operating point
+START = 0.3 * US
+SETTLED_V = 2e-3
+
+
+def baseline(time, z, start):
+    """Mean output over the 100 ns before start, which must be flat to show the operating point held."""
+    measure.settled(time, z, start - 0.1 * US, start, SETTLED_V)
+    return measure.mean_over(time, z, start - 0.1 * US, start)
+
+
+# both ranges, pulses every 20 ns, each gap ending where the next pulse starts
 def train(folder):
     for name in ("train_high.raw", "train_low.raw"):
         run = plots(folder, name, 1)[0]
         time, z = run.scale, run.vector("z")
-        base = measure.mean_over(time, z, 1.9 * US, 2.0 * US)
+        base = baseline(time, z, START)
         for gap in range(1, 5):
-            gap_end = 2.0 * US + gap * 20 * NS
+            gap_end = START + gap * 20 * NS
             # an undershoot counts as much as a tail
-            yield "residual_pct", abs(measure.residual_pct(time, z, base, (2.0 * US, 2.1 * US), gap_end))
+            yield "residual_pct", abs(measure.residual_pct(time, z, base, (START, START + 0.1 * US), gap_end))
 
 
 def pulse(folder):
     for name, nominal in (("high", 5000), ("low", 1000)):
         run = plots(folder, f"pulse_{name}.raw", 1)[0]
         time, z, current = run.scale, run.vector("z"), run.vector("iin")
-        base = measure.mean_over(time, z, 1.9 * US, 2.0 * US)
-        span, output = measure.window(time, z, 2.0 * US, 2.4 * US)
-        _, input_current = measure.window(time, current, 2.0 * US, 2.4 * US)
+        base = baseline(time, z, START)
+        span, output = measure.window(time, z, START, START + 0.4 * US)
+        _, input_current = measure.window(time, current, START, START + 0.4 * US)
         yield "gain_ratio", measure.pulse_gain_ratio(span, output, base, input_current, nominal)
         overshoot, undershoot = measure.ringing_pct(span, output, base, max(input_current) * nominal)
         yield f"overshoot_{name}_pct", overshoot
         yield f"undershoot_{name}_pct", undershoot
 
 
-# four pulses in each range, RANGE falling at 5 us
-CHANNEL_STARTS = ((2.0, 5000), (2.5, 5000), (3.0, 5000), (3.5, 5000),
-                  (7.0, 1000), (7.5, 1000), (8.0, 1000), (8.5, 1000))
+# four pulses in each range, RANGE falling at 2.5 us
+CHANNEL_STARTS = ((0.3, 5000), (0.8, 5000), (1.3, 5000), (1.8, 5000),
+                  (4.5, 1000), (5.0, 1000), (5.5, 1000), (6.0, 1000))
 
 
 def channel(folder):
     run = plots(folder, "channel.raw", 1)[0]
     time, z, current = run.scale, run.vector("z"), run.vector("iin")
     for start, nominal in CHANNEL_STARTS:
-        base = measure.mean_over(time, z, (start - 0.1) * US, start * US)
+        base = baseline(time, z, start * US)
         span, output = measure.window(time, z, start * US, (start + 0.45) * US)
         _, input_current = measure.window(time, current, start * US, (start + 0.45) * US)
         yield "gain_ratio", measure.pulse_gain_ratio(span, output, base, input_current, nominal)

@@ -6,18 +6,19 @@ vrange range_src 0 {vdd}
 rrange range_src range 1k
 xdut vdd 0 y z range vref ibias rx_channel
 * 48 uA is 80% of the high range, 240 uA of the low range
-isens y 0 pulse(0 48u 2u 0.5n 0.5n 9.5n 20n 5)
+* the train starts at 0.3 us, after a settled stretch that the post script checks
+isens y 0 pulse(0 48u 0.3u 0.5n 0.5n 9.5n 20n 5)
 
 .control
 set num_threads=1
 save z
-tran 0.05n 2.11u 1.8u 0.05n
+tran 0.05n 0.41u 0.15u 0.05n
 set filetype=binary
 write train_high.raw v(z)
 
 alter vrange dc = 0
-alter @isens[pulse] = [ 0 240u 2u 0.5n 0.5n 9.5n 20n 5 ]
-tran 0.05n 2.11u 1.8u 0.05n
+alter @isens[pulse] = [ 0 240u 0.3u 0.5n 0.5n 9.5n 20n 5 ]
+tran 0.05n 0.41u 0.15u 0.05n
 write train_low.raw v(z)
 .endc
 .end

@@ -7,11 +7,12 @@
 * L=1 with the cascode holds r_x above 2 MOhm at tt, L=0.5 gave 0.3 MOhm
 xmir_in min M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=13.92 as=17.4 pd=2.32 ps=26.9
 xmir_out mout M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=13.92 as=17.4 pd=2.32 ps=26.9
-* wide so the cascode vdsat stays near 0.14 V inside the 0.4 V mirror VSG of ff_hot
 * L=1.5 lifts r_x to 1.3 MOhm at ss_hot, L=1 gave 1.1 MOhm
 * L=2 lifted r_x further but left a slow tail of 17 % in the pulse train
-xcas_in M pcas min VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=1.5 nf=48 ad=69.6 as=72.5 pd=13.92 ps=34.5
-xcas_out X pcas mout VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=1.5 nf=48 ad=69.6 as=72.5 pd=13.92 ps=34.5
+* W=320, not 480: the output cascode's drain is the largest load on X, and the drawn core
+* at 480 left a train residual of 16 % at ss_hot
+xcas_in M pcas min VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=1.5 nf=32 ad=46.4 as=49.3 pd=9.28 ps=25.3
+xcas_out X pcas mout VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=1.5 nf=32 ad=46.4 as=49.3 pd=9.28 ps=25.3
 
 * cascode gate, one native VGS below M
 * a fixed cascode gate starved the mirror at 370 uA, where the cascode VSG grows by 0.17 V
@@ -29,6 +30,7 @@ xsink_y sy NS sry VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.1
 xsink_x sx NS srx VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.7
 xdeg_y sry VSS VSS sky130_fd_pr__res_high_po_1p41 l=10.6
 xdeg_x srx VSS VSS sky130_fd_pr__res_high_po_1p41 l=10.6
-xcsc_y Y NC sy VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.7
-xcsc_x X NC sx VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=1.16 ps=41.7
+* sink cascodes at 60 um, which trims their drain load on X
+xcsc_y Y NC sy VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=1.16 ps=31.7
+xcsc_x X NC sx VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=1.16 ps=31.7
 .ends rx_mirror

@@ -15,9 +15,9 @@ xrd2 VSS VSS VSS sky130_fd_pr__res_high_po_5p73 l=16.37
 
 * gate A to VREF, closed in the low range
 * the gate's capacitance on A grows as its Ron falls, so 6 Ohm and 0.12 pF can't both hold
-* W=400 is the narrowest under 6 Ohm at ss_hot with VREF at 0.6 V, and C_A is 0.26 pF there
+* W=200 gives 12 Ohm at ss_hot, 0.3 % of ratio, for a node A load that the drawn core can carry
 * even nf puts A only on the inner strips
-xmsn A ONN VREF VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.6
+xmsn A ONN VREF VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
 * token PMOS half
 * with 0.6 V of gate drive a wide lvt PMOS is still hundreds of Ohm, so width only loads A

@@ -175,13 +175,18 @@ proc place {cell name x y} {
 
 # contacts from one metal up to another over one area, each layer drawn over the whole area
 proc stack {from to x1 y1 x2 y2} {
-    set metals {metal1 metal2 metal3 metal4}
-    set cuts {via1 via2 via3}
+    set metals {metal1 metal2 metal3 metal4 metal5}
+    set cuts {via1 via2 via3 via4}
     set low [lsearch $metals $from]
     set high [lsearch $metals $to]
     for {set level $low} {$level < $high} {incr level} {
         rect [lindex $metals $level] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
         rect [lindex $metals [expr {$level + 1}]] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-        rect [lindex $cuts $level] $x1 $y1 $x2 $y2
+        # via4 wants 0.12 um more metal5 round it than the others give
+        if {[lindex $cuts $level] eq "via4"} {
+            rect via4 [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+        } else {
+            rect [lindex $cuts $level] $x1 $y1 $x2 $y2
+        }
     }
 }

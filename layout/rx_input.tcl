@@ -98,7 +98,7 @@ device pair sky130_fd_pr__pfet_01v8_lvt [expr {$pair_x - 20.585}] [expr {$pair_y
     w 25 l 0.5 nf 50 guard 1 viadrn 3 viagr 100
 device tail sky130_fd_pr__pfet_01v8_lvt [expr {$tail_x - 12.685}] [expr {$tail_y - 11.685}] \
     w 10 l 0.5 nf 30 m 2 guard 1 viagt 100
-device gain sky130_fd_pr__res_high_po_0p35 [expr {$gain_x - 0.175}] [expr {$gain_y - 3.68}] l 3.2 guard 0
+device gain sky130_fd_pr__res_high_po_0p35 [expr {$gain_x - 0.175}] [expr {$gain_y - 3.68}] l 3.6 guard 0
 device shunt sky130_fd_pr__nfet_03v3_nvt [expr {$shunt_x - 6.335}] [expr {$shunt_y - 6.29}] \
     w 10 l 0.6 nf 12 guard 1 viasrc 50 viagl 100
 foreach name {a b c d} x {4.77 11.1 4.77 11.1} y {29.765 29.765 23.475 23.475} {

@@ -114,7 +114,7 @@ set x_spine {66.85 67.15}
 
 # cascode rows
 set pitch 4.2
-set units 14
+set units 10
 set array_west 5.8
 set row_y {43.7 55.2 67.6 79.1}
 set mirror_y 92.2
@@ -136,7 +136,8 @@ proc unit_x {index} {
 
 # rows 1 and 4 start with the input side and rows 2 and 3 with the output side, so both share one centroid
 proc unit_side {row index} {
-    if {$index == 0 || $index == 13} {return dummy}
+    global units
+    if {$index == 0 || $index == $units - 1} {return dummy}
     set odd [expr {$index % 2}]
     if {$row == 0 || $row == 3} {
         return [expr {$odd ? "in" : "out"}]
@@ -178,13 +179,13 @@ foreach column [list $vdd_west $vdd_east] {
     rect metal1 [expr {$x1 + 0.05}] 38.0 [expr {$x2 - 0.05}] [expr {$height - 1.0}]
 }
 
-# cascode rows, 12 units and a dummy at each end
+# cascode rows, 8 units and a dummy at each end
 # every stripe is contacted over its middle 2 um only, since li1 beside the gates loads M and X;
 # X takes its bar there, M takes a short contact near the bottom end and min and mout near the
 # top, so that no other bar runs within 3 um of X
 set cascode {w 10 l 1.5 nf 2 guard 0 diffcov 20 viasrc 0 viadrn 0}
 set cascode_dummy {w 10 l 1.5 nf 2 guard 0 viasrc 0 viadrn 0 viagate 0}
-set last_active [unit_x 12]
+set last_active [unit_x [expr {$units - 2}]]
 set m_offset -3.8
 set min_offset 4.2
 set mout_offset 3.4
@@ -299,8 +300,9 @@ rect metal2 [lindex $x_spine 0] [expr {$x_bar_y - 0.07}] [lindex $x_spine 1] [ex
 # sinks drain on the outer stripes so each joins the cascode source straight above it
 set sink_a {w 10 l 1 nf 2 guard 0 topc 0 viasrc 0}
 set sink_b {w 10 l 1 nf 4 guard 0 topc 0 viasrc 0}
-set csc_a {w 20 l 1 nf 2 guard 0 topc 0 diffcov 50 viasrc 0 viadrn 0 viagate 0}
-set csc_b {w 20 l 1 nf 4 guard 0 topc 0 diffcov 50 viasrc 0 viadrn 0 viagate 0}
+set csc_half 7.5
+set csc_a {w 15 l 1 nf 2 guard 0 topc 0 diffcov 67 viasrc 0 viadrn 0 viagate 0}
+set csc_b {w 15 l 1 nf 4 guard 0 topc 0 diffcov 67 viasrc 0 viadrn 0 viagate 0}
 set a_west [expr {$stack_x - 4.76}]
 set a_east [expr {$stack_x + 4.76}]
 set nfet sky130_fd_pr__nfet_01v8
@@ -314,10 +316,10 @@ place csc_y_east $nfet $a_east $csc_y {*}$csc_a
 
 foreach side {west east} x [list [expr {$stack_x - 7.585}] [expr {$stack_x + 7.585}]] {
     place sink_dummy_$side $nfet $x $sink_y w 10 l 1 nf 1 guard 0 botc 0
-    place csc_dummy_$side $nfet $x $csc_y w 20 l 1 nf 1 guard 0 botc 0
+    place csc_dummy_$side $nfet $x $csc_y w 15 l 1 nf 1 guard 0 botc 0
     rect metal1 [expr {$x - 0.76}] 1.9 [expr {$x + 0.76}] [expr {$sink_y - 4.9}]
-    rect metal1 [expr {$x - 0.76}] [expr {$sink_y + 4.9}] [expr {$x + 0.76}] [expr {$csc_y - 9.9}]
-    rect metal1 [expr {$x - 0.76}] [expr {$csc_y + 9.9}] [expr {$x + 0.76}] [expr {$csc_y + 10.39}]
+    rect metal1 [expr {$x - 0.76}] [expr {$sink_y + 4.9}] [expr {$x + 0.76}] [expr {$csc_y - $csc_half + 0.1}]
+    rect metal1 [expr {$x - 0.76}] [expr {$csc_y + $csc_half - 0.1}] [expr {$x + 0.76}] [expr {$csc_y + $csc_half + 0.39}]
 }
 
 # sink gates on NS, bottom contacts
@@ -345,9 +347,9 @@ foreach x [list [expr {$a_west - 1.29}] [expr {$a_west + 1.29}] [expr {$stack_x 
 
 # cascode gates on NC, li1 under the drain joins and the east dummy
 set nc_x 66.3
-rect locali [expr {$a_west - 1.145}] [expr {$csc_y - 10.36}] [expr {$nc_x + 0.1}] [expr {$csc_y - 10.19}]
-stack_at $nc_x [expr {$csc_y - 10.275}]
-rect metal2 [expr {$nc_x - 0.25}] 0 [expr {$nc_x + 0.25}] [expr {$csc_y - 10.145}]
+rect locali [expr {$a_west - 1.145}] [expr {$csc_y - $csc_half - 0.36}] [expr {$nc_x + 0.1}] [expr {$csc_y - $csc_half - 0.19}]
+stack_at $nc_x [expr {$csc_y - $csc_half - 0.275}]
+rect metal2 [expr {$nc_x - 0.25}] 0 [expr {$nc_x + 0.25}] [expr {$csc_y - $csc_half - 0.145}]
 
 # cascode ties and outputs
 foreach x [list [expr {$a_west - 1.29}] [expr {$a_west + 1.29}] [expr {$a_east - 1.29}] [expr {$a_east + 1.29}]] {

@@ -20,19 +20,21 @@ set top_y2 [expr {$sy + 10.205}]
 set bot_y1 [expr {$sy - 10.205}]
 set bot_y2 [expr {$sy - 8.16}]
 
-# gate A to VREF, 24 fingers of 10 um
-device gate sky130_fd_pr__nfet_01v8_lvt 13.6 3.0 w 10 l 0.15 nf 24 guard 1
-lassign [center gate] gx gy
+# gate A to VREF, fingers of 10 um centred under A
+set fingers 20
 set finger 0.48
+set gate_width [expr {$fingers * $finger + 1.51}]
+device gate sky130_fd_pr__nfet_01v8_lvt [expr {19.72 - $gate_width / 2.0}] 3.0 w 10 l 0.15 nf $fingers guard 1
+lassign [center gate] gx gy
 
 proc strip_x {k} {
-    global gx finger
-    return [expr {$gx + ($k - 12) * $finger}]
+    global gx finger fingers
+    return [expr {$gx + ($k - $fingers / 2) * $finger}]
 }
 
 # gate drain strap, A on the odd strips
 rect metal2 [expr {[strip_x 1] - 0.2}] [expr {$gy + 3.0}] 30.005 [expr {$gy + 4.5}]
-for {set k 1} {$k < 24} {incr k 2} {
+for {set k 1} {$k < $fingers} {incr k 2} {
     set x [strip_x $k]
     via via1 [expr {$x - 0.13}] [expr {$gy + 3.1}] [expr {$x + 0.13}] [expr {$gy + 4.4}]
 }
@@ -40,13 +42,13 @@ for {set k 1} {$k < 24} {incr k 2} {
 # gate source strap, VREF on the even strips
 # wide, because every ohm from A through the gate to VREF costs 0.08 % of the range ratio
 rect metal2 [expr {[strip_x 0] - 0.2}] [expr {$gy - 4.5}] 38.0 [expr {$gy - 1.0}]
-for {set k 0} {$k <= 24} {incr k 2} {
+for {set k 0} {$k <= $fingers} {incr k 2} {
     set x [strip_x $k]
     via via1 [expr {$x - 0.13}] [expr {$gy - 4.4}] [expr {$x + 0.13}] [expr {$gy - 1.1}]
 }
 
 # gate fingers, contacts alternate top and bottom
-set onn_x [expr {$gx + 6.7}]
+set onn_x [expr {[strip_x $fingers] + 0.94}]
 rect metal1 [expr {[strip_x 0]}] [expr {$gy + 5.15}] [expr {$onn_x + 0.3}] [expr {$gy + 5.4}]
 rect metal1 [expr {[strip_x 0]}] [expr {$gy - 5.4}] [expr {$onn_x + 0.3}] [expr {$gy - 5.15}]
 rect metal1 $onn_x [expr {$gy - 5.4}] [expr {$onn_x + 0.3}] [expr {$gy + 5.4}]

@@ -289,6 +289,15 @@ def window(time, values, start, stop):
     return span, np.interp(span, time, values)
 
 
+def settled(time, values, start, stop, tolerance):
+    """Fail unless values stay within a band of tolerance from start to stop."""
+    _, part = window(time, values, start, stop)
+    spread = float(part.max() - part.min())
+    if spread > tolerance:
+        raise ValueError(f"output moves {spread * 1e3:.3g} mV between {start:.4g} and {stop:.4g} s, "
+                         f"more than {tolerance * 1e3:.3g} mV, so it had not settled")
+
+
 def mean_over(time, values, start, stop):
     """Time average from start to stop, so an uneven time step weighs each sample fairly."""
     span, part = window(time, values, start, stop)

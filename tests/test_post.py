@@ -108,6 +108,14 @@ def test_powerup_post_on_an_exponential(tmp_path):
     assert values["settle_us"] == [pytest.approx(0.4 * math.log(1.2 / 5e-3), rel=2e-3)]
 
 
+def test_pulse_post_refuses_an_unsettled_output(tmp_path):
+    run_case("unsettled", tmp_path)
+    result = run_post("pulse", tmp_path)
+    assert result.returncode == 1
+    assert "had not settled" in result.stderr
+    assert result.stdout == ""
+
+
 @pytest.mark.parametrize("bench, name", [("ac", "ac.raw"), ("loop", "loop.raw"), ("follower", "follower.raw"),
                                          ("train", "train_low.raw"), ("pulse", "pulse_high.raw"),
                                          ("channel", "channel.raw"), ("powerup", "powerup.raw")])
