@@ -15,10 +15,12 @@ proc pad_x {k} {
     set x1 [expr {$sx - 21.475 + $k * $pitch}]
     return [list $x1 [expr {$x1 + 5.69}]]
 }
-set top_y1 [expr {$sy + 8.16}]
-set top_y2 [expr {$sy + 10.205}]
-set bot_y1 [expr {$sy - 10.205}]
-set bot_y2 [expr {$sy - 8.16}]
+# terminal pads sit 0.89 um inside the array's box, the ring 0.265 um
+lassign [bounds string] sx1 sy1 sx2 sy2
+set top_y2 [expr {$sy2 - 0.89}]
+set top_y1 [expr {$top_y2 - 2.045}]
+set bot_y1 [expr {$sy1 + 0.89}]
+set bot_y2 [expr {$bot_y1 + 2.045}]
 
 # gate A to VREF, fingers of 10 um centred under A
 set fingers 20
@@ -74,7 +76,7 @@ rect metal2 [expr {$a2 - 1.2}] [expr {$gy + 3.0}] [expr {$b1 + 1.2}] [expr {$bot
 lassign [pad_x 1] c1 c2
 lassign [pad_x 4] d1 d2
 # the B routes carry the signal current in the high range, so they are wide
-set track [expr {$sy - 11.8}]
+set track [expr {$sy1 - 0.705}]
 rect metal1 [expr {$c1 + 1.5}] [expr {$track - 0.35}] [expr {$c1 + 2.5}] $bot_y2
 rect metal1 [expr {$d1 + 1.5}] [expr {$track - 0.35}] [expr {$d1 + 2.5}] $bot_y2
 rect metal1 [expr {$c1 + 1.5}] [expr {$track - 0.35}] [expr {$d1 + 2.5}] [expr {$track + 0.35}]
@@ -86,14 +88,14 @@ rect metal2 [expr {$e1 + 0.6}] 0.0 [expr {$e2 - 0.6}] [expr {$bot_y2 - 0.3}]
 pin VREF metal2 [expr {$e1 + 0.6}] 0.0 [expr {$e2 - 0.6}] 1.0
 
 # B1: r2 and r3 tops, over r1
-set b1_track [expr {$sy + 11.8}]
+set b1_track [expr {$sy2 + 0.705}]
 lassign [pad_x 2] f1 f2
 rect metal1 [expr {$f1 + 1.5}] $top_y1 [expr {$f1 + 2.5}] [expr {$b1_track + 0.4}]
 rect metal1 [expr {$d1 + 1.5}] $top_y1 [expr {$d1 + 2.5}] [expr {$b1_track + 0.4}]
 rect metal1 [expr {$f1 + 1.5}] [expr {$b1_track - 0.4}] [expr {$d1 + 2.5}] [expr {$b1_track + 0.4}]
 
 # B3: r4 and r5 tops, over r2 to r3
-set b3_track [expr {$sy + 13.0}]
+set b3_track [expr {$sy2 + 1.905}]
 rect metal1 [expr {$c1 + 1.5}] $top_y1 [expr {$c1 + 2.5}] [expr {$b3_track + 0.4}]
 rect metal1 [expr {$e1 + 1.5}] $top_y1 [expr {$e1 + 2.5}] [expr {$b3_track + 0.4}]
 rect metal1 [expr {$c1 + 1.5}] [expr {$b3_track - 0.4}] [expr {$e1 + 2.5}] [expr {$b3_track + 0.4}]
@@ -107,7 +109,6 @@ pin X metal2 [expr {$b1 + 0.6}] [expr {$top - 1.0}] [expr {$b2 - 0.6}] $top
 # dummies, both ends to the string's ring on VSS
 ring_tie string left
 ring_tie string right
-lassign [bounds string] sx1 sy1 sx2 sy2
 foreach {k side} {0 left 6 right} {
     lassign [pad_x $k] p1 p2
     if {$side eq "left"} {
