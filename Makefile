@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 JOBS ?= 8
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES = rx_bias rx_input rx_mirror rx_range rx_follower
-BENCHES = ac noise loop follower train linearity idle channel pulse powerup headroom poles node_a
+BENCHES = ac noise loop follower train linearity idle channel pulse powerup
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables size bench plots layout pex ratio-rc crossings model datasheet check test signoff
@@ -20,6 +21,7 @@ bench:
 
 plots:
 	$(PYTHON) scripts/plots.py
+	$(PYTHON_EXE) scripts/layout_plot.py build/layout/rx_core.gds doc/plots/layout_core.png --width 1100
 
 # every cell from nothing, leaves first
 layout:
@@ -47,7 +49,7 @@ model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@false
 
-check: test signoff
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests

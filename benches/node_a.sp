@@ -1,4 +1,5 @@
 mamut-rx range string node A capacitance, high range
+.include circuits/rx_range.sp
 .include benches/fixture.sp
 vrange range_src 0 {vdd}
 rrange range_src range 1k

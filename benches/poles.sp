@@ -1,4 +1,8 @@
 mamut-rx pole set behind the input loop, mirror to Z
+.include circuits/rx_bias.sp
+.include circuits/rx_mirror.sp
+.include circuits/rx_range.sp
+.include circuits/rx_follower.sp
 .include benches/fixture.sp
 vrange range_src 0 {vdd}
 rrange range_src range 1k

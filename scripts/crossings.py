@@ -16,14 +16,20 @@ def run(leaf, folder, jobs):
     benches = [bench["name"] for bench in config["bench"]]
     command = ["signoff", "sim", f"signoff/{leaf}.toml", *benches, "-D", "corners=crossings",
                "-j", str(jobs), "--out", str(folder)]
+    # a missed row also exits non-zero, so the run counts as done only when every row has every crossing
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
     rows = {row["name"]: row for row in config["spec"]}
-    with open(folder / "spec" / "values.csv", newline="") as table:
-        values = list(csv.DictReader(table))
-    if not values:
-        raise RuntimeError(f"{leaf}: the crossings run printed no figure")
+    table = folder / "spec" / "values.csv"
+    if not table.is_file():
+        raise RuntimeError(f"{' '.join(command)} left no {table}:\n{result.stdout}{result.stderr}")
+    with open(table, newline="") as file:
+        values = list(csv.DictReader(file))
+    corners = tomllib.loads((ROOT / "signoff" / "corners" / "crossings.toml").read_text())["corner"]
+    for name in rows:
+        found = {value["where"] for value in values if value["row"] == name}
+        missing = [corner["name"] for corner in corners if corner["name"] not in found]
+        if missing:
+            raise RuntimeError(f"{leaf}: row {name} has no value at {', '.join(missing)}:\n{result.stdout}{result.stderr}")
     return rows, values
 
 

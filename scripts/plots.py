@@ -14,7 +14,10 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
 from mamut_rx.measure import RawFileError, read_raw  # noqa: E402
+from post import CHANNEL_STARTS  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 OUT = ROOT / "doc" / "plots"
@@ -43,12 +46,12 @@ def transimpedance():
         plot = load("ac", corner, "ac.raw")
         freq = np.real(plot.scale)
         for name, style in (("zt_high", "-"), ("zt_low", "--")):
-            axis.semilogx(freq, 20 * np.log10(np.abs(plot[f"v({name})"])), style, label=f"{corner} {name[3:]}")
+            axis.semilogx(freq, 20 * np.log10(np.abs(plot.vector(name))), style, label=f"{corner} {name[3:]}")
     axis.set_xlim(1e5, 1e10)
     axis.set_ylim(20, 80)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("Z over sensor current (dB Ohm)")
-    axis.set_title("Transimpedance, 33 pF sensor, schematic")
+    axis.set_title("Transimpedance, 33 pF sensor, extracted core")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, ncol=3)
     figure.tight_layout()
@@ -58,10 +61,11 @@ def transimpedance():
 def channel():
     plot = load("channel", "tt", "channel.raw")
     time = np.real(plot.scale)
-    vout = np.real(plot["v(z)"])
+    vout = np.real(plot.vector("z"))
     figure, axes = plt.subplots(1, 2, figsize=(7, 3.2), dpi=110, sharey=True)
-    for axis, starts, label in ((axes[0], (2, 2.5, 3, 3.5), "high range, 40 uA"),
-                                (axes[1], (7, 7.5, 8, 8.5), "low range, 200 uA")):
+    high = [start for start, nominal in CHANNEL_STARTS if nominal == 5000]
+    low = [start for start, nominal in CHANNEL_STARTS if nominal == 1000]
+    for axis, starts, label in ((axes[0], high, "high range, 40 uA"), (axes[1], low, "low range, 200 uA")):
         for start, width in zip(starts, (1, 7, 15, 30)):
             begin = start * 1e-6
             chosen = (time > begin - 10e-9) & (time < begin + 60e-9)
@@ -72,7 +76,7 @@ def channel():
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("Z above its baseline (mV)")
     axes[1].legend(fontsize=7)
-    figure.suptitle("Whole channel at tt, RANGE switched between the sets, schematic", fontsize=9)
+    figure.suptitle("Whole channel at tt, RANGE switched between the sets, extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "channel.png")
 

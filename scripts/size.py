@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from mamut_rx.measure import RawFileError, read_raw  # noqa: E402
+from mamut_rx.measure import RawFileError, injected_loop_gain, read_raw  # noqa: E402
 
 CONFIG = "signoff/mamut_rx.toml"
 RUNS = ROOT / "build" / "signoff"
@@ -44,7 +44,7 @@ PULSE_NS, PERIOD_NS, PULSES = 10.0, 20.0, 5
 
 
 def simulate(benches, corners, extra=()):
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", "0",
+    command = ["signoff", "sim", CONFIG, *benches, "--schematic", "--corner", ",".join(corners), "--samples", "0",
                "-j", str(min(3, len(corners) * len(benches))), *extra]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
@@ -180,7 +180,7 @@ def pole_set():
     except (OSError, RawFileError) as error:
         sys.exit(f"size: {error}")
     freq = np.real(loop.scale)
-    gain = loop["t_idle"] if "t_idle" in loop.variables else loop["v(t_idle)"]
+    gain = injected_loop_gain(loop.vector("tv_idle"), loop.vector("ti_idle"))
     closed = gain / (1 + gain)
     loop_pole = cascade(freq, closed, [])
     chain = {
