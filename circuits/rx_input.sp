@@ -31,7 +31,7 @@ xdeg_y_a aos VSS VSS sky130_fd_pr__res_high_po_5p73 l=1.53
 xdeg_y_b aos VSS VSS sky130_fd_pr__res_high_po_5p73 l=1.53
 
 * gain near 10
-* 4.6 kOhm from AO to DN trims the gain, which raises the AO pole and lowers the crossover together
+* 4.5 kOhm from AO to DN trims the gain, which raises the AO pole and lowers the crossover together
 * without it the phase margin at 10 pF fell to 41 degrees at ff_cold
 * AO sits within 0.12 V of DN at every corner, so it carries under 30 uA
 xgain ao dn VSS sky130_fd_pr__res_high_po_0p35 l=3.6

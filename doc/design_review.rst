@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand from the requirements and the plan. A second review of the plan followed later. Each finding below gives the failing case, its severity, the fix taken in the circuit (or the reason for none), and the run that covers it. All figures are from the schematic with estimated wire loads. "CI run" means ``signoff run signoff/mamut_rx.toml`` as ``make check`` runs it, and "crossings run" means ``signoff run signoff/mamut_rx_crossings.toml``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand from the requirements and the plan. A second review of the plan followed later. Each finding below gives the failing case, its severity, the fix taken in the circuit (or the reason for none), and the run that covers it. The first two tables quote the schematic with estimated wire loads, as run when each fix went in. The third quotes the drawn and extracted core. "CI run" means ``signoff run signoff/mamut_rx.toml`` as ``make check`` runs it, and "crossings run" means ``signoff run signoff/mamut_rx_crossings.toml``.
 
 First review
 ------------
@@ -71,10 +71,61 @@ Second review
    * - 1
      - No sign-off run judges the binding rows on the extracted whole channel. The X wire between rx_mirror, rx_range and rx_follower belongs to rx_core, which is in no listed cell, so it drops out once the leaves are drawn.
      - high
-     - Not built yet. The drawn rx_core will be the cell of an analog configuration of its own, with DRC, LVS and extraction of the whole core, and every binding row will run on that netlist at every corner.
-     - Listed as layout_rx_core in signoff/pending.
+     - rx_core is drawn as one cell with the wires between the leaves, checked by signoff/rx_core.toml, and it is the one listed cell of signoff/mamut_rx.toml and the crossings configuration, so every row simulates its extracted netlist at every corner.
+     - CI run: rx_core passes DRC and LVS, and every binding row is met on its extraction (README, Results).
    * - 2
      - The locked corners tie slow transistors to high resistors, so the crossings of passives against transistors were never run.
      - high
      - signoff/mamut_rx_crossings.toml runs ac, loop and train at slow and hot transistors with low resistors, fast and cold with high resistors, fast and hot at 1.7 V, and slow and cold at 1.9 V. It found 54.8 degrees at ff_cold with high resistors and 10 pF, and the trim resistor went from 5.9 to 4.7 kOhm. In this circuit the X pole sets the bandwidth, so low resistors raise it.
      - Crossings run: bw_high 59.4 MHz with low resistors at ss_hot (48.3 with high ones), loop_pm 57.4 at ff_cold with high resistors, train residual at most 12.8% (ff_hot at 1.7 V).
+
+Review of the layout, sign-off and model plan
+---------------------------------------------
+
+A later review read the plan for the drawn core, its sign-off and the model against the first-cut netlists, benches and configurations. Its findings and the runs that cover them are below. Figures marked extracted come from the CI run on rx_core as Magic extracts it (capacitance only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Run and figure
+   * - L1
+     - The drawn AO adds 70 to 90 fF, and the thinnest loop case (ff_cold with high resistors, 10 pF, 57.4 degrees) was never run on the extracted core.
+     - high
+     - Before drawing, a 3.0 mA tail, 40 Ohm of shunt degeneration and a new trim. The run showed that the thin case is at full scale, where extra AO load raises the margin, and that slow, cold transistors at 1.9 V with high resistors sit lower. The crossings configuration now runs on the extracted core.
+     - Crossings run on the schematic before drawing: 64.7 degrees at ff_cold with high resistors and 10 pF, 60.0 at ss_cold at 1.9 V. Extracted: 60.0 and 57.3 there (AO carries 95 fF of wiring), and loop_pm at least 63.5 at the locked corners.
+   * - L2
+     - A fault that patches only the follower netlist no longer reaches the simulation once the extracted core is signed off.
+     - high
+     - follower_well_on_vdd patches the netlist and layout/rx_follower.tcl together, with ``make layout`` as its build step. The layout fault is the mirror's cascode units drawn drain-out, which LVS cannot see, aimed at the train bench, which reads Z alone.
+     - CI run, faults check 2 of 2: the first caught by the pulse row, the second by the train residual (16.9% at ss_hot in a single run of the patched copy, against 8.7%).
+   * - L3
+     - The model's X-port runs cannot separate the conveyor from the string while the string is tied to X inside rx_core.
+     - high
+     - rx_core brings out X and the string's top end XS as two ports, joined in rx_channel. The ac bench probes X as xdut.x.
+     - rx_core and rx_channel pass LVS with the split ports (CI run). The port runs themselves wait for the model, which stands in signoff/pending.
+   * - L4
+     - The drawn core is not the product, and its loops close only as ideal nodes.
+     - medium
+     - rx_channel is drawn as a thin top cell over rx_core with the AO to SG and FA to FG straps and the X to XS join, with its own configuration.
+     - CI run, signoff/rx_channel.toml: zero DRC errors, LVS match, pulse gain 0.80154 at ff_cold read at Z alone.
+   * - L5
+     - Capacitance-only extraction cannot see the route resistance that sets the range ratio.
+     - medium
+     - The gate's source and the string's VREF end share one wide strap, and the core's VREF port sits on that strap, so no other route carries the string current. X rises straight from the A unit's pad, and the follower senses it there. A first draft took X out on a narrow track and lost 0.45% (doc/failures.md).
+     - ``make ratio-rc``: the string alone extracted with wire resistance gives 4.954 at ss_hot and 4.971 at tt, against 4.952 and 4.973 capacitance-only.
+   * - L6
+     - The tested measurement code made none of the signed-off figures.
+     - medium
+     - Every deck writes raw files, and benches/post.py computes bandwidth, ratio, phase margin, train residual, pulse charge, ringing and settling time with mamut_rx/measure.py. It refuses an output that moved more than 2 mV in the 100 ns before the first pulse.
+     - tests/test_post.py runs each post step on a deck with a known answer (two poles, a known loop, single-pole trains, scaled pulses, an exponential) and on missing, cut and unsettled inputs: 30 tests pass in the CI run.
+   * - L7
+     - Low-range ringing was not measured.
+     - low
+     - The pulse bench prints overshoot against the pulse's nominal DC level and undershoot below the baseline, for each range, with no row.
+     - CI run, pulse bench: low range at most 21.4% overshoot (ss_cold) and 9.2% undershoot (ff_cold), high range at most 12.1% (ss_hot) and 1.6% (ff_cold). At ss corners the resistors are 19% high, which counts as overshoot against the nominal level.
+

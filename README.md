@@ -36,73 +36,98 @@ The sensor draws its photocurrent out of Y. The shunt device carries the 70 uA q
 | Block | File | Contents |
 |---|---|---|
 | rx_bias | circuits/rx_bias.sp | IBIAS diode and degenerated long-channel mirrors for the tail, the sinks, both cascode lines and the follower, with RC filters on the tail, sink, mirror-cascode and follower-sink lines |
-| rx_input | circuits/rx_input.sp | lvt PMOS pair, 2.5 mA tail, degenerated NMOS mirror load, native shunt device from M to Y |
-| rx_mirror | circuits/rx_mirror.sp | cascoded lvt PMOS mirror from M to X, cascoded and degenerated Y and X sinks on one gate line |
-| rx_range | circuits/rx_range.sp | five 1 kOhm res_high_po units 5.73 um wide with dummies, NMOS gate from A to VREF, the two RANGE inverters |
+| rx_input | circuits/rx_input.sp | lvt PMOS pair on a 3.0 mA tail, degenerated NMOS mirror load, 4.5 kOhm gain trim, native shunt device from M to Y with 40 Ohm of source degeneration |
+| rx_mirror | circuits/rx_mirror.sp | lvt PMOS mirror from M to X with 320/1.5 cascodes whose gate follows M, cascoded and degenerated Y and X sinks on one gate line |
+| rx_range | circuits/rx_range.sp | five 1 kOhm res_high_po units 5.73 um wide with a dummy at each end, a 200 um NMOS gate from A to VREF with a token PMOS, the two RANGE inverters |
 | rx_follower | circuits/rx_follower.sp | super source follower, lvt PMOS input in its own n-well tied to Z, NMOS shunt at Z with Miller compensation |
 
-rx_core (circuits/rx_core.sp) wires the leaves and brings out the probe pairs AO/SG and FA/FG, and rx_channel (circuits/rx_channel.sp) ties them and is the product. Schematics carry junction areas on every MOS and estimated wire loads on X, Y, M, A, AO and Z.
+rx_core (circuits/rx_core.sp) wires the leaves and brings out the loop probe pairs AO/SG and FA/FG and the two ends of X: X, where the mirror drives and the follower senses, and XS, the string's top end. rx_channel (circuits/rx_channel.sp) joins each pair and is the product. Every MOS carries junction areas. No schematic carries a wire estimate any more, because every block is drawn.
+
+## Layout
+
+Each block has a Magic script in layout/ that places the kit's own device generators and draws its wires by coordinates. layout/rx_core.tcl places the five leaves and draws the wires between them, and layout/rx_channel.tcl draws the thin top cell with the AO to SG and FA to FG straps and the X to XS join. `make layout` builds every cell from nothing in build/layout, and nothing drawn is committed.
+
+![Drawn rx_core: rx_input and rx_bias below, rx_mirror and rx_range above, rx_follower over rx_range](doc/plots/layout_core.png)
+
+| Block | Size (um) | Matching and wells |
+|---|---|---|
+| rx_input | 93.8 x 48.8 | pair as 24 two-finger units, ABAB mirrored about the centre, dummy finger at each end, in one n-well on the common source; load mirror the same way with dummy units; p+ ring round the cell |
+| rx_mirror | 69.2 x 100.6 | mirror fingers in pairs with end dummies; cascodes in four rows whose order swaps so both sides share one centroid; Y and X sinks and their cascodes A B B A with dummies; p+ ring round the cell |
+| rx_range | 56 x 44 | one array of seven equal units, D B B A B B D, the gate under A, its source and the string's VREF end on one wide strap; X rises straight from the A unit's top pad |
+| rx_follower | 33 x 41.2 | input device in its own n-well tied to Z, top source in a well on VDD, Miller capacitor on metal3 and metal4 |
+| rx_bias | 116.1 x 44.3 | filter capacitors and the long filter resistors along the IBIAS edge, reference diode and its replicas side by side |
+| rx_core | 219.2 x 160.8 | rx_follower stacked over rx_range so that X is sensed at the string's top end; supply on metal5 and ground on metal4 |
+
+The leaves use li1, metal1 and metal2, and the core routes in metal2 and metal3 across a channel between the rows. Extraction adds 78 fF of wiring on X, 46 fF on node A, 95 fF on AO and 87 fF on M (rx_core extracted at ss_hot in the CI run), and most of it sits inside the drawn devices, where stripes run beside their own gates. doc/failures.md tells how the first drawn core missed the train residual and what changed.
 
 ## Results
 
-The figures below are from the schematic with estimated wire loads, from the CI run `signoff run signoff/mamut_rx.toml` (its spec/table.md). "Worst" is the worst value over the five locked corners (and the 30 mismatch samples where the row has them). Power and the whole-channel row are judged at tt only.
+The figures below are from the CI run (`.ci/run`, which calls `make check`). Every row of signoff/mamut_rx.toml simulates rx_core as Magic extracts it from the drawn layout, capacitance only, so each figure is from the extracted layout except power, which the specification sets on the typical schematic and which is measured on the same extracted netlist. "Worst" is the worst value over the five locked corners (and the 30 mismatch samples where the row has them).
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Range ratio, high over low transimpedance, untrimmed | at least 4.9, at most 5.1 | 4.9267 | ss_hot | extracted layout | met |
+| Range ratio under mismatch, every fixed-seed sample, untrimmed | at least 4.9, at most 5.1 | 4.9349 | tt sample 29 | extracted layout | met |
+| High-range -3 dB bandwidth, 33 pF sensor | at least 40 MHz | 54.545 MHz | ss_hot | extracted layout | met |
+| Low-range -3 dB bandwidth, 33 pF sensor | at least 120 MHz | 74.503 MHz | ff_hot | extracted layout | missed (stretch) |
+| High-range input-referred noise at 10 MHz, 33 pF sensor, from .noise | at most 10 pA/rtHz | 8.6639 pA/rtHz | ff_hot | extracted layout | met |
+| Phase margin of the input loop, sensor 10 to 100 pF | at least 55 deg | 63.474 deg | ff_cold, 10 pF | extracted layout | met |
+| Phase margin of the super source follower loop, 0.5 pF load | at least 55 deg | 74.656 deg | ff_hot | extracted layout | met |
+| Output at the end of each gap of the 10 ns / 20 ns train, share of peak, both ranges | at most 15 % | 8.7219 % | ss_hot | extracted layout | met |
+| Deviation from a linear fit, 0 to 60 uA, high range, share of full scale | at most 3 % | 0.13826 % | ff_hot | extracted layout | met |
+| Deviation from a linear fit, 0 to 300 uA, low range, share of full scale | at most 3 % | 0.17348 % | ss_hot | extracted layout | met |
+| Power at 1.8 V and 27 C | at most 8 mW | 6.5501 mW | tt | extracted layout | met |
+| Output DC level under mismatch, sigma (30 mV at 3 sigma), untrimmed | at most 10 mV | 6.7331 mV | tt, sigma of 30 samples | extracted layout | met (stretch) |
+| Pulse charge over nominal transimpedance, 1 to 30 ns, both ranges, RANGE switched in the run | at least 0.9, at most 1.1 | 0.95844 | tt | extracted layout | met |
+| Pulse charge over nominal transimpedance, 7 ns pulse, each range | at least 0.75, at most 1.25 | 0.80154 | ff_cold | extracted layout | met |
+| Output within 5 mV of its final level after the supply ramp | at most 5 us | 2.1704 us | ss_hot | extracted layout | met |
+| Model against transistors, input-referred noise at 10 MHz | at most 15 % | no figure | - | - | not measured |
+
+The model row has no figure because the model is not built yet, and it stands in signoff/pending. The crossings configuration holds four rows at the crossings of the specification's ranges that the locked corners leave out, also on the extracted core:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Range ratio, high over low transimpedance, untrimmed | at least 4.9, at most 5.1 | 4.9553 | ss_hot | met on the schematic |
-| Range ratio under mismatch, every fixed-seed sample, untrimmed | at least 4.9, at most 5.1 | 4.9507 | tt sample 19 | met on the schematic |
-| High-range -3 dB bandwidth, 33 pF sensor | at least 40 MHz | 48.329 MHz | ss_hot | met on the schematic |
-| Low-range -3 dB bandwidth, 33 pF sensor | at least 120 MHz | 75.28 MHz | ff_hot | missed on the schematic (stretch) |
-| High-range input-referred noise at 10 MHz, 33 pF sensor, from .noise | at most 10 pA/rtHz | 8.9773 pA/rtHz | ff_hot | met on the schematic |
-| Phase margin of the input loop, sensor 10 to 100 pF | at least 55 deg | 61.949 deg | ff_cold csens=1e-11 | met on the schematic |
-| Phase margin of the super source follower loop, 0.5 pF load | at least 55 deg | 65.655 deg | ff_hot | met on the schematic |
-| Output at the end of each gap of the 10 ns / 20 ns train, share of peak, both ranges | at most 15 % | 11.811 % | ss_hot | met on the schematic |
-| Deviation from a linear fit, 0 to 60 uA, high range, share of full scale | at most 3 % | 0.14742 % | ff_hot | met on the schematic |
-| Deviation from a linear fit, 0 to 300 uA, low range, share of full scale | at most 3 % | 0.11539 % | ss_cold | met on the schematic |
-| Power at 1.8 V and 27 C | at most 8 mW | 5.6631 mW | tt | met on the schematic |
-| Output DC level under mismatch, sigma (30 mV at 3 sigma), untrimmed | at most 10 mV | 6.5904 mV | tt, sigma of 30 samples | met on the schematic (stretch) |
-| Pulse charge over nominal transimpedance, 1 to 30 ns, both ranges, RANGE switched in the run | at least 0.9, at most 1.1 | 0.9595 | tt | met on the schematic |
-| Pulse charge over nominal transimpedance, 7 ns pulse, each range | at least 0.75, at most 1.25 | 0.80343 | ff_cold | met on the schematic |
-| Output within 5 mV of its final level after the supply ramp | at most 5 us | 2.055 us | ss_hot | met on the schematic |
-| Model against transistors, input-referred noise at 10 MHz | at most 15 % | no figure | - | not measured |
+| High-range -3 dB bandwidth, 33 pF sensor, at the crossings | at least 40 MHz | 57.25 MHz | ff_hot_lowv | met |
+| Range ratio at the crossings | at least 4.9, at most 5.1 | 4.9194 | ss_hot_rlow | met |
+| Input loop phase margin, sensor 10 to 100 pF, at the crossings | at least 55 deg | 57.305 deg | ss_cold_highv, 10 pF | met |
+| Train residual at the crossings, both ranges | at most 15 % | 10.922 % | ff_hot_lowv | met |
 
-The model row has no figure yet, because the model is not built. The crossings run, `signoff run signoff/mamut_rx_crossings.toml`, holds four of the rows at the crossings that the locked corners leave out:
+Each drawn cell also has a configuration of its own with DRC, LVS, extraction and one row. All seven pass in the CI run: the leaves' rows (bias currents, Y impedance, mirror gain, string ratio and follower gain), y_offset on rx_core (23.6 mV at worst, ff_hot, limit 30) and the 7 ns pulse on rx_channel read at Z alone (0.80154 at ff_cold). doc/leaf_crossings.md records the leaves' rows at the crossings, where the string alone misses its own 4.95 limit with 4.936 at slow, hot transistors with low resistors.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| High-range -3 dB bandwidth, 33 pF sensor, at the crossings | at least 40 MHz | 53.567 MHz | ff_hot_lowv | met on the schematic |
-| Range ratio at the crossings | at least 4.9, at most 5.1 | 4.9532 | ss_hot_rlow | met on the schematic |
-| Input loop phase margin, sensor 10 to 100 pF, at the crossings | at least 55 deg | 57.407 deg | ff_cold_rhigh csens=1e-11 | met on the schematic |
-| Train residual at the crossings, both ranges | at most 15 % | 12.824 % | ff_hot_lowv | met on the schematic |
-
-In the same CI run, at tt, the input-referred noise is 7.56 pA/rtHz, bw_high is 72 MHz and power is 5.7 mW (schematic). Every open item is listed in signoff/pending, which CI prints. Nothing is drawn yet, so no figure here comes from an extracted layout.
+The pulse bench also prints the ringing of the 7 ns pulse, measured against the level that the pulse would give at DC through the nominal 5 kOhm or 1 kOhm, so the resistors' own spread shows up as overshoot at ss corners. In the CI run the low range overshoots by at most 21.4% (ss_cold) and undershoots below its baseline by at most 9.2% (ff_cold), and the high range overshoots by at most 12.1% (ss_hot) and undershoots by at most 1.6% (ff_cold).
 
 ![Transimpedance over frequency at tt, ss_hot and ff_cold](doc/plots/transimpedance.png)
 
 ![Whole-channel pulses at tt in both ranges](doc/plots/channel.png)
 
-The two plots are drawn by `make plots` (scripts/plots.py) from fresh schematic runs of the ac and channel benches.
+`make plots` draws both from fresh runs of the ac and channel benches on the extracted core, and draws the layout plot from build/layout/rx_core.gds.
 
 ## Building
 
-Two commands cover the normal work:
-
 ```
 make          # tables, size and every bench at tt
-make check    # the tests, then signoff run on each configuration in signoff/
+make layout   # every cell from nothing into build/layout
+make check    # the tests, the layout, then signoff run on each configuration in signoff/
 ```
 
-`make tables` sweeps each device type for gm/ID, gm/gds and fT into build/tables. `make size` prints the device sizes, the headroom table at ss_cold and ff_hot at rest and at full scale in each range, the noise shares at 10 MHz against the budget, and the pole-set estimate of bandwidth and train residual. `make bench` runs every bench at tt through `signoff sim`, and `make plots` redraws the two plots in doc/plots. `make layout`, `make pex`, `make model` and `make datasheet` are not built yet and fail with a message.
+`make tables` sweeps each device type for gm/ID, gm/gds and fT into build/tables. `make size` prints the device sizes, the headroom table at ss_cold and ff_hot, the noise shares at 10 MHz against the budget and the pole-set estimate, all on the schematic. `make bench` runs every row's bench at tt on the extracted core, so it needs `make layout` first. `make pex` writes each leaf's extracted netlist to build/extracted. `make ratio-rc` extracts rx_range once with wire resistance and prints its ratio at ss_hot and tt. `make crossings` runs each leaf's own row at the crossings and rewrites doc/leaf_crossings.md. `make plots` redraws the plots. `make model` and `make datasheet` are not built yet and fail with a message.
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice and the SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason. CI (.ci/run) installs the Python packages it needs (numpy, pytest) and runs `make check`. `make plots` also needs matplotlib.
+The benches are plain ngspice decks that write raw files. benches/post.py turns them into the signed-off figures with the tested code in mamut_rx/measure.py (bandwidth, ratio, phase margin from Middlebrook's two injections, train residual, pulse charge, ringing and settling time), and it refuses a run whose output had not settled before the first pulse.
+
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Magic and the SKY130 PDK under `$PDK_ROOT`; `make plots` also needs matplotlib and the klayout module (`$PYTHON_EXE`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason. CI (.ci/run) installs the Python packages it needs (numpy, pytest) and runs `make check`, which takes about 13 minutes on 8 cores.
 
 ## Sign-off configurations
 
 | Configuration | What it judges |
 |---|---|
-| signoff/mamut_rx.toml | every row of the specification at the five locked corners, the mismatch samples, and the planted follower fault |
-| signoff/mamut_rx_crossings.toml | bandwidth, range ratio, loop phase margin and train residual at four crossings the locked corners leave out: slow transistors at 125 C with low resistors, fast at -40 C with high resistors, fast and hot at 1.7 V, slow and cold at 1.9 V |
+| signoff/mamut_rx.toml | every row of the specification on the extracted rx_core at the five locked corners, the mismatch samples, and two planted faults: the follower's n-well on VDD in the netlist and the layout (caught by the pulse row), and the mirror's cascode units drawn drain-out (caught by the train residual) |
+| signoff/mamut_rx_crossings.toml | bandwidth, range ratio, loop phase margin and train residual on the extracted rx_core at four crossings: slow transistors at 125 C with low resistors, fast at -40 C with high resistors, fast and hot at 1.7 V, slow and cold at 1.9 V |
+| signoff/rx_core.toml | DRC, LVS and extraction of the whole core, and the offset of Y at rest |
+| signoff/rx_channel.toml | DRC, LVS and extraction of the top cell, and the 7 ns pulse read at Z alone |
+| signoff/rx_bias.toml, rx_input.toml, rx_mirror.toml, rx_range.toml, rx_follower.toml | each leaf drawn as its own cell with one row on that leaf alone, at the locked corners (`-D corners=crossings` runs the crossings) |
+
+signoff/corners holds the two corner sets that the leaf configurations share. signoff/resistance/rx_range.toml is the one-off extraction with wire resistance, which CI does not run.
 
 ## Documents
 
-doc/design_review.rst holds the faults found in the plan and the run that covers each. doc/failures.md records every circuit that did not work as first drawn, with its cause and fix.
+doc/design_review.rst holds the faults found in the plan and the run that covers each. doc/failures.md records every circuit or layout that did not work as first drawn, with its cause and fix, and doc/attempts.md the attempts on the windows that are still open.

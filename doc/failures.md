@@ -67,3 +67,15 @@ With the cascode line's replica over 16 kOhm the sink drains sat near 0.32 V, an
 
 ## Loop margin at the crossings before drawing
 The drawn AO carries 70 to 90 fF more than the schematic, so the loop needed room at the thinnest crossing first. At ff_cold with high resistors and 10 pF the margin was 57.4 degrees, set at 300 uA, where the shunt gm and with it the crossover are highest (421 MHz). A lower trim resistor bought margin only with train residual at ss_hot (15.4% at 3.4 kOhm). A narrower shunt device did the same. Source degeneration of the shunt device alone (80 Ohm) gave 64.9 degrees there, but slow and cold transistors at 1.9 V with high resistors then fell to 53.0 degrees at 300 uA, where the AO pole sits lowest, and ss_hot slowed. The fix has three parts. The tail went from 2.5 to 3.0 mA, which raises the pair gm and the AO pole at the same loop gain, the shunt device got 40 Ohm of degeneration, and the trim resistor went to 4.1 kOhm. The range gate went from 400 to 240 um to give back the speed at ss_hot, at 9.7 Ohm there. The crossings run now gives 64.7 degrees at ff_cold with high resistors and 60.0 at ss_cold at 1.9 V with high resistors, and the CI run gives bw_high 49.5 MHz and a train residual of 10.6% at ss_hot, power 6.55 mW at tt (schematic).
+
+## Train residual after extraction
+The first drawn core met every row but one. The train residual in the high range reached 16.4% at ss_hot and 18.0% at fast, hot transistors at 1.7 V, against 7.7% and 10.5% on the schematic without wire loads. Adding the extracted net capacitances to the schematic one group at a time showed that X and node A carry most of it (X alone gave +5.8% at ss_hot for 81 fF), while the 95 fF on AO and the follower's own nets changed almost nothing. Most of X's load came from inside the drawn devices, where the cascode stripes and the follower input's gate run beside their own drains and sources. The output cascodes went from 480/1.5 to 320/1.5, the sink cascodes from 80/1 to 60/1, the range gate from 240 to 200 um and the trim resistor from 4.1 to 4.5 kOhm. On the extracted core the residual is now 8.7% at ss_hot and 10.9% at that crossing, and the loop keeps 57.3 degrees at slow and cold transistors at 1.9 V with high resistors and 10 pF. A gate at 160 um gave a further 0.5% but put the string alone under its own ratio limit at ss_hot, and shorter cascodes (320/1) slowed the mirror and made the residual worse.
+
+## X taken off the middle of the string
+The first rx_range brought the string's top end out to the west edge on a 0.3 um metal2 track. Extracted once with wire resistance, that track added about 10 Ohm to both ranges and took 0.45% off the ratio at ss_hot. The tap now rises straight from the unit's pad to the north edge, the follower sits over it and senses X there, and the jumpers between units are 0.7 to 0.8 um wide. The resistance run (`make ratio-rc`) now reads 4.954 at ss_hot against 4.952 capacitance-only.
+
+## Leaf cells rewritten by the core's run
+The core script loaded the leaves and wrote every cell back. The device cells came back without their scale line, so the next core run read them at half size and DRC found hundreds of faults inside cells that had passed on their own. The batch entry now writes only the cell it draws and the kit devices that are new.
+
+## Supplies shorted in the core
+The first core ran VDD and VSS straps both in metal4, and the VSS lines from the top row crossed the VDD strap. VDD moved to metal5. The first metal5 stacks then had no via4 at all, because a via4 area under 1.18 um is not cut, so three wells floated until the stacks were made wider.
