@@ -173,6 +173,11 @@ proc place {cell name x y} {
     return $shifted
 }
 
+# one port's rectangle from a dict that place or ports_of returned
+proc pin_box {ports name} {
+    return [lrange [dict get $ports $name] 1 4]
+}
+
 # contacts from one metal up to another over one area, each layer drawn over the whole area
 proc stack {from to x1 y1 x2 y2} {
     set metals {metal1 metal2 metal3 metal4 metal5}

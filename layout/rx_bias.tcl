@@ -1,7 +1,7 @@
 # rx_bias: IBIAS reference, the mirror lines and their four RC filters
 
 # via1 with 0.32 um pads on metal1 and metal2, centred on x y
-proc via {x y} {
+proc via_at {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
@@ -16,7 +16,7 @@ proc wire {layer x1 y1 x2 y2} {
 # a point on a channel track; each track is drawn once from its first to its last point
 proc tap {net x} {
     global track track_points
-    via $x $track($net)
+    via_at $x $track($net)
     lappend track_points($net) $x
 }
 
@@ -136,16 +136,16 @@ for {set line 0} {$line < 4} {incr line} {
 # PT: resistor end, tail capacitor gate and the west pin
 set x [segment_x $resistor_x 0]
 set pt_y [expr {$cap_pt_y + 21.06}]
-via $x $r_top
+via_at $x $r_top
 wire metal2 $x $r_top $x $pt_y
 wire metal2 0.15 $pt_y $x $pt_y
-via 20.5 $pt_y
+via_at 20.5 $pt_y
 port_rect PT metal2 0 [expr {$pt_y - 0.5}] 1.0 [expr {$pt_y + 0.5}]
 
 # the other resistor ends up to their tracks
 foreach {segment net} {7 ptd 8 nfd 15 NF 16 IBIAS 23 NS 24 IBIAS 31 PC} {
     set x [segment_x $resistor_x $segment]
-    via $x $r_top
+    via_at $x $r_top
     wire metal2 $x $r_top $x $track($net)
     tap $net $x
 }
@@ -154,7 +154,7 @@ foreach {segment net} {7 ptd 8 nfd 15 NF 16 IBIAS 23 NS 24 IBIAS 31 PC} {
 set cap_gate_y [expr {$south + 21.015}]
 foreach net {NS PC NF} {
     set x [expr {$cap_x($net) + 11.0}]
-    via $x $cap_gate_y
+    via_at $x $cap_gate_y
     wire metal2 $x $cap_gate_y $x [expr {$height - 0.15}]
     tap $net $x
     port_rect $net metal2 [expr {$x - 0.3}] [expr {$height - 1.2}] [expr {$x + 0.3}] $height
@@ -171,8 +171,8 @@ set strap_y [expr {$row + 0.265}]
 set ring_y [expr {$south + 21.525}]
 set x [expr {$cap_x(NS) + 1.0}]
 rect metal1 [expr {$n_x(xnf_diode) + 0.29}] [expr {$row + 0.15}] [expr {$x + 0.5}] [expr {$row + 0.38}]
-via $x $strap_y
-via $x $ring_y
+via_at $x $strap_y
+via_at $x $ring_y
 wire metal2 $x $strap_y $x $ring_y
 
 # degeneration resistors: bottom end to the ring, top end to the source strip
@@ -218,8 +218,8 @@ rect metal1 [expr {$sx - 0.115}] [expr {$row + 0.3}] [expr {$sx + 0.115}] [expr 
 set y [expr {$row + 10.5}]
 set s0 [strip_x $n_x(xnc_rep) 1 0]
 set s2 [strip_x $n_x(xnc_rep) 1 2]
-via $s0 $y
-via $s2 $y
+via_at $s0 $y
+via_at $s2 $y
 wire metal2 $s0 $y $s2 $y
 
 # tail sink: sources and drains on their own metal2 bars
@@ -228,21 +228,21 @@ set s1 [strip_x $n_x(xpt_sink) 1 1]
 set s2 [strip_x $n_x(xpt_sink) 1 2]
 set s3 [strip_x $n_x(xpt_sink) 1 3]
 set y [expr {$row + 8.5}]
-via $s0 $y
-via $s2 $y
+via_at $s0 $y
+via_at $s2 $y
 wire metal2 $s0 $y $s2 $y
 set y [expr {$row + 2.0}]
-via $s1 $y
-via $s3 $y
+via_at $s1 $y
+via_at $s3 $y
 wire metal2 $s1 $y $s3 $y
 
 # IBIAS gate bar over the reference group
 set gx_ref [expr {$n_x(xref) + 1.48}]
 set gx_pt [expr {$n_x(xpt_sink) + 1.48}]
 set gx_pf [expr {$n_x(xpf_sink) + 1.48}]
-via $gx_ref $gate_ref
-via $gx_pt $gate_pt
-via $gx_pf $gate_pf
+via_at $gx_ref $gate_ref
+via_at $gx_pt $gate_pt
+via_at $gx_pf $gate_pf
 wire metal2 $gx_ref $gate_ref $gx_pf $gate_ref
 wire metal2 $gx_pt $gate_pt $gx_pt $gate_ref
 
@@ -250,7 +250,7 @@ wire metal2 $gx_pt $gate_pt $gx_pt $gate_ref
 set y [expr {$row + 2.0}]
 foreach {name net} {xnf_diode nfd xnc_rep NC xref IBIAS xpt_sink ptd xpf_sink PF} {
     set x [strip_x $n_x($name) 1 1]
-    via $x $y
+    via_at $x $y
     wire metal2 $x $y $x $track($net)
     tap $net $x
 }
@@ -281,7 +281,7 @@ rect metal1 [expr {$dx - 0.115}] $gy [expr {$p_x(nf) + 1.46}] [expr {$gy + 0.23}
 foreach {key net north} {pf PF 1 pt ptd 0 nc NC 1 nf nfd 0} {
     set x [strip_x $p_x($key) 0.5 1]
     set y [expr {$p_y($key) + 2.0}]
-    via $x $y
+    via_at $x $y
     tap $net $x
     if {$north} {
         wire metal2 $x $track($net) $x [expr {$height - 0.15}]

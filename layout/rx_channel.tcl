@@ -2,10 +2,6 @@
 
 set core [place rx_core xcore 0.0 0.0]
 
-proc pin_box {ports name} {
-    return [lrange [dict get $ports $name] 1 4]
-}
-
 # ports, in the subcircuit's order, on the core's own shapes
 foreach name {VDD VSS Y Z RANGE VREF IBIAS} {
     lassign [dict get $core $name] layer x1 y1 x2 y2

@@ -1,10 +1,6 @@
 # rx_core: rx_input and rx_bias on the bottom row, rx_mirror and rx_range on the top row,
 # rx_follower stacked over rx_range so its X lands on the string's top end
 
-proc pin_box {ports name} {
-    return [lrange [dict get $ports $name] 1 4]
-}
-
 proc pin_x {ports name} {
     lassign [pin_box $ports $name] x1 y1 x2 y2
     return [expr {($x1 + $x2) / 2.0}]

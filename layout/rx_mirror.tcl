@@ -7,7 +7,7 @@
 array set generated {}
 
 # a kit device centred on its diffusion; repeats reuse the first generated cell
-proc place {name type cx cy args} {
+proc place_centred {name type cx cy args} {
     global generated
     set key [list $type {*}$args]
     if {![info exists generated($key)]} {
@@ -198,7 +198,7 @@ foreach y $row_y row {0 1 2 3} {
         set x [unit_x $index]
         set side [unit_side $row $index]
         if {$side eq "dummy"} {
-            place cas_dummy_${row}_$index sky130_fd_pr__pfet_01v8_lvt $x $y {*}$cascode_dummy
+            place_centred cas_dummy_${row}_$index sky130_fd_pr__pfet_01v8_lvt $x $y {*}$cascode_dummy
             rect locali [expr {$x - 1.875}] [expr {$y + 5.0}] [expr {$x + 1.875}] [expr {$y + 5.405}]
             rect locali [expr {$x - 1.875}] [expr {$y - 5.405}] [expr {$x + 1.875}] [expr {$y - 5.0}]
             if {$index == 0} {
@@ -208,7 +208,7 @@ foreach y $row_y row {0 1 2 3} {
             }
             continue
         }
-        place cas_${side}_${row}_$index sky130_fd_pr__pfet_01v8_lvt $x $y {*}$cascode
+        place_centred cas_${side}_${row}_$index sky130_fd_pr__pfet_01v8_lvt $x $y {*}$cascode
         foreach outer [list [expr {$x - 1.79}] [expr {$x + 1.79}]] {
             contact_run pdiffc $outer [expr {$y + 3.0}] [expr {$y + 4.6}]
         }
@@ -256,7 +256,7 @@ rect metal1 $spine_west [expr {$follow_y + 2.9}] [lindex $pcas_spine 1] [expr {$
 
 # mirror, one row of 16 fingers in pairs with a dummy finger at each end
 # only bottom gate contacts, so the VDD stripes can rise straight into the rail
-place mirror sky130_fd_pr__pfet_01v8_lvt $mirror_x $mirror_y w 12 l 1 nf 18 guard 0 topc 0
+place_centred mirror sky130_fd_pr__pfet_01v8_lvt $mirror_x $mirror_y w 12 l 1 nf 18 guard 0 topc 0
 set stripe_west [expr {$mirror_x - 11.61}]
 for {set stripe 0} {$stripe <= 18} {incr stripe} {
     set x [expr {$stripe_west + 1.29 * $stripe}]
@@ -307,16 +307,16 @@ set a_west [expr {$stack_x - 4.76}]
 set a_east [expr {$stack_x + 4.76}]
 set nfet sky130_fd_pr__nfet_01v8
 
-place sink_y_west $nfet $a_west $sink_y {*}$sink_a
-place sink_x $nfet $stack_x $sink_y {*}$sink_b
-place sink_y_east $nfet $a_east $sink_y {*}$sink_a
-place csc_y_west $nfet $a_west $csc_y {*}$csc_a
-place csc_x $nfet $stack_x $csc_y {*}$csc_b
-place csc_y_east $nfet $a_east $csc_y {*}$csc_a
+place_centred sink_y_west $nfet $a_west $sink_y {*}$sink_a
+place_centred sink_x $nfet $stack_x $sink_y {*}$sink_b
+place_centred sink_y_east $nfet $a_east $sink_y {*}$sink_a
+place_centred csc_y_west $nfet $a_west $csc_y {*}$csc_a
+place_centred csc_x $nfet $stack_x $csc_y {*}$csc_b
+place_centred csc_y_east $nfet $a_east $csc_y {*}$csc_a
 
 foreach side {west east} x [list [expr {$stack_x - 7.585}] [expr {$stack_x + 7.585}]] {
-    place sink_dummy_$side $nfet $x $sink_y w 10 l 1 nf 1 guard 0 botc 0
-    place csc_dummy_$side $nfet $x $csc_y w 15 l 1 nf 1 guard 0 botc 0
+    place_centred sink_dummy_$side $nfet $x $sink_y w 10 l 1 nf 1 guard 0 botc 0
+    place_centred csc_dummy_$side $nfet $x $csc_y w 15 l 1 nf 1 guard 0 botc 0
     rect metal1 [expr {$x - 0.76}] 1.9 [expr {$x + 0.76}] [expr {$sink_y - 4.9}]
     rect metal1 [expr {$x - 0.76}] [expr {$sink_y + 4.9}] [expr {$x + 0.76}] [expr {$csc_y - $csc_half + 0.1}]
     rect metal1 [expr {$x - 0.76}] [expr {$csc_y + $csc_half - 0.1}] [expr {$x + 0.76}] [expr {$csc_y + $csc_half + 0.39}]
@@ -373,7 +373,7 @@ rect metal2 [expr {$stack_x - 1.47}] [expr {$x_bar_y - 0.07}] $width [expr {$x_b
 set res {l 10.6 guard 0}
 set res_y [expr {$res_bottom + 7.38}]
 foreach name {res_dummy_west deg_y deg_x res_dummy_east} x $res_x {
-    place $name sky130_fd_pr__res_high_po_1p41 $x $res_y {*}$res
+    place_centred $name sky130_fd_pr__res_high_po_1p41 $x $res_y {*}$res
 }
 lassign $res_x dummy_west_x ry_x rx_x dummy_east_x
 foreach x [list $dummy_west_x $dummy_east_x] {
@@ -394,7 +394,7 @@ rect metal1 [expr {$tap_x - 0.2}] 0 [expr {$tap_x + 0.2}] [expr {$csc_y + 10.0}]
 
 # cascode gate follower, its sink and degeneration
 set cas_sink_x $follow_x
-place cas_sink $nfet $cas_sink_x $sink_y w 10 l 1 nf 2 guard 0 topc 0
+place_centred cas_sink $nfet $cas_sink_x $sink_y w 10 l 1 nf 2 guard 0 topc 0
 rect metal1 [expr {$cas_sink_x - 1.125}] [expr {$sink_y - 5.39}] [expr {$cas_sink_x + 1.125}] [expr {$sink_y - 5.16}]
 via1_at $cas_sink_x 2.9
 rect metal1 [expr {$cas_sink_x - 0.13}] 2.72 [expr {$cas_sink_x + 0.13}] [expr {$sink_y - 5.16}]
@@ -407,7 +407,7 @@ via1_at [expr {$cas_sink_x + 1.29}] 3.76
 rect metal2 [expr {$cas_sink_x - 1.47}] 3.6 9.18 3.92
 rect metal1 [expr {$cas_sink_x - 0.15}] [expr {$sink_y + 4.9}] [expr {$cas_sink_x + 0.15}] [expr {$follow_y - 2.9}]
 
-place cas_follow sky130_fd_pr__nfet_03v3_nvt $follow_x $follow_y w 6 l 0.7 nf 2 guard 0 viagate 0
+place_centred cas_follow sky130_fd_pr__nfet_03v3_nvt $follow_x $follow_y w 6 l 0.7 nf 2 guard 0 viagate 0
 set follow_west [expr {$follow_x - 0.99}]
 set follow_east [expr {$follow_x + 0.99}]
 rect metal1 [expr {$follow_west - 0.2}] [expr {$follow_y + 2.9}] [expr {$follow_west + 0.2}] 38.1
