@@ -1,4 +1,4 @@
-# batch entry: CELL names the script to run; every cell drawn so far is written back
+# batch entry: CELL names the script to run; the cell and the kit devices it generated are written
 set ::batch_cell $env(CELL)
 set here [file dirname [file normalize [info script]]]
 if {[catch {

@@ -42,14 +42,12 @@ set mirror [place rx_mirror xmirror 0.0 $top_y]
 lassign [size_of [ports_of rx_mirror]] mirror_width mirror_height
 set range_x [expr {$mirror_width + 5.0}]
 set range [place rx_range xrange $range_x $top_y]
-lassign [size_of [ports_of rx_range]] range_width range_height
+set range_height [lindex [size_of [ports_of rx_range]] 1]
 
 set follower_y [expr {$top_y + $range_height + 5.0}]
 set follower_x [expr {[pin_x $range X] - ([pin_x [ports_of rx_follower] X])}]
 set follower [place rx_follower xfollower $follower_x $follower_y]
-lassign [size_of [ports_of rx_follower]] follower_width follower_height
 
-set core_width [expr {$bias_x + $bias_width + 6.5}]
 set vdd_x [expr {$bias_x + $bias_width + 1.0}]
 set vss_x [expr {$bias_x + $bias_width + 4.0}]
 
@@ -68,7 +66,7 @@ pin VDD metal5 $vdd_x [expr {$top_y + $mirror_height - 2.0}] [expr {$vdd_x + 2.0
 pin VSS metal4 $vss_x 0.0 [expr {$vss_x + 2.0}] 2.0
 
 # Y: input to the mirror's Y sink, and out to the west edge
-set y_input [drop $input Y $track_y(Y)]
+drop $input Y $track_y(Y)
 set y_mirror [drop $mirror Y $track_y(Y)]
 hwire metal3 $track_y(Y) 0.0 $y_mirror
 pin Y metal3 0.0 [expr {$track_y(Y) - 0.25}] 0.5 [expr {$track_y(Y) + 0.25}]

@@ -29,30 +29,25 @@ set gate_width [expr {$fingers * $finger + 1.51}]
 device gate sky130_fd_pr__nfet_01v8_lvt [expr {19.72 - $gate_width / 2.0}] 3.0 w 10 l 0.15 nf $fingers guard 1
 lassign [center gate] gx gy
 
-proc strip_x {k} {
-    global gx finger fingers
-    return [expr {$gx + ($k - $fingers / 2) * $finger}]
-}
-
 # gate drain strap, A on the odd strips
-rect metal2 [expr {[strip_x 1] - 0.2}] [expr {$gy + 3.0}] 30.005 [expr {$gy + 4.5}]
+rect metal2 [expr {[strip gate $fingers 0.15 1] - 0.2}] [expr {$gy + 3.0}] 30.005 [expr {$gy + 4.5}]
 for {set k 1} {$k < $fingers} {incr k 2} {
-    set x [strip_x $k]
+    set x [strip gate $fingers 0.15 $k]
     via via1 [expr {$x - 0.13}] [expr {$gy + 3.1}] [expr {$x + 0.13}] [expr {$gy + 4.4}]
 }
 
 # gate source strap, VREF on the even strips
 # wide, because every ohm from A through the gate to VREF costs 0.08 % of the range ratio
-rect metal2 [expr {[strip_x 0] - 0.2}] [expr {$gy - 4.5}] 38.0 [expr {$gy - 1.0}]
+rect metal2 [expr {[strip gate $fingers 0.15 0] - 0.2}] [expr {$gy - 4.5}] 38.0 [expr {$gy - 1.0}]
 for {set k 0} {$k <= $fingers} {incr k 2} {
-    set x [strip_x $k]
+    set x [strip gate $fingers 0.15 $k]
     via via1 [expr {$x - 0.13}] [expr {$gy - 4.4}] [expr {$x + 0.13}] [expr {$gy - 1.1}]
 }
 
 # gate fingers, contacts alternate top and bottom
-set onn_x [expr {[strip_x $fingers] + 0.94}]
-rect metal1 [expr {[strip_x 0]}] [expr {$gy + 5.15}] [expr {$onn_x + 0.3}] [expr {$gy + 5.4}]
-rect metal1 [expr {[strip_x 0]}] [expr {$gy - 5.4}] [expr {$onn_x + 0.3}] [expr {$gy - 5.15}]
+set onn_x [expr {[strip gate $fingers 0.15 $fingers] + 0.94}]
+rect metal1 [expr {[strip gate $fingers 0.15 0]}] [expr {$gy + 5.15}] [expr {$onn_x + 0.3}] [expr {$gy + 5.4}]
+rect metal1 [expr {[strip gate $fingers 0.15 0]}] [expr {$gy - 5.4}] [expr {$onn_x + 0.3}] [expr {$gy - 5.15}]
 rect metal1 $onn_x [expr {$gy - 5.4}] [expr {$onn_x + 0.3}] [expr {$gy + 5.4}]
 
 # gate ring to VSS
@@ -67,7 +62,6 @@ foreach x [list [expr {$gx1 + 1.0}] [expr {$gx - 0.5}] [expr {$gx2 - 2.0}]] {
 lassign [pad_x 2] a1 a2
 lassign [pad_x 3] b1 b2
 rect metal1 $a2 $bot_y1 $b1 $bot_y2
-set ax [expr {($a2 + $b1) / 2.0}]
 via via1 [expr {$a2 - 1.2}] [expr {$bot_y1 + 0.3}] [expr {$a2 - 0.1}] [expr {$bot_y2 - 0.3}]
 via via1 [expr {$b1 + 0.1}] [expr {$bot_y1 + 0.3}] [expr {$b1 + 1.2}] [expr {$bot_y2 - 0.3}]
 rect metal2 [expr {$a2 - 1.2}] [expr {$gy + 3.0}] [expr {$b1 + 1.2}] [expr {$bot_y2 - 0.3}]
