@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a circuit or bench that did not work as first drawn, why, and what replaced it. Figures are from the schematic, through `signoff sim` at the corner named.
+Each entry is a circuit, bench or layout that did not work as first drawn, why, and what replaced it. Figures are from the schematic, through `signoff sim` at the corner named, unless an entry says they come from the extracted core.
 
 ## Gain resistor from AO to the load diode
 The first input stage had a resistor from AO to the diode node of the NMOS mirror load, to set the gain apart from AO's level. AO settles at the shunt-device gate, about 0.3 V below the diode node, so the resistor carried DC and pulled the pair off balance. It was removed, and the gain came from the pair's output resistance against the degenerated load. Once AO was lifted to within 0.12 V of the diode node (see the native shunt device below), a 4.7 kOhm resistor returned there to trim the gain for phase margin, and it carries under 25 uA.
@@ -69,7 +69,7 @@ With the cascode line's replica over 16 kOhm the sink drains sat near 0.32 V, an
 The drawn AO carries 70 to 90 fF more than the schematic, so the loop needed room at the thinnest crossing first. At ff_cold with high resistors and 10 pF the margin was 57.4 degrees, set at 300 uA, where the shunt gm and with it the crossover are highest (421 MHz). A lower trim resistor bought margin only with train residual at ss_hot (15.4% at 3.4 kOhm). A narrower shunt device did the same. Source degeneration of the shunt device alone (80 Ohm) gave 64.9 degrees there, but slow and cold transistors at 1.9 V with high resistors then fell to 53.0 degrees at 300 uA, where the AO pole sits lowest, and ss_hot slowed. The fix has three parts. The tail went from 2.5 to 3.0 mA, which raises the pair gm and the AO pole at the same loop gain, the shunt device got 40 Ohm of degeneration, and the trim resistor went to 4.1 kOhm. The range gate went from 400 to 240 um to give back the speed at ss_hot, at 9.7 Ohm there. The crossings run now gives 64.7 degrees at ff_cold with high resistors and 60.0 at ss_cold at 1.9 V with high resistors, and the CI run gives bw_high 49.5 MHz and a train residual of 10.6% at ss_hot, power 6.55 mW at tt (schematic).
 
 ## Train residual after extraction
-The first drawn core met every row but one. The train residual in the high range reached 16.4% at ss_hot and 18.0% at fast, hot transistors at 1.7 V, against 7.7% and 10.5% on the schematic without wire loads. Adding the extracted net capacitances to the schematic one group at a time showed that X and node A carry most of it (X alone gave +5.8% at ss_hot for 81 fF), while the 95 fF on AO and the follower's own nets changed almost nothing. Most of X's load came from inside the drawn devices, where the cascode stripes and the follower input's gate run beside their own drains and sources. The output cascodes went from 480/1.5 to 320/1.5, the sink cascodes from 80/1 to 60/1, the range gate from 240 to 200 um and the trim resistor from 4.1 to 4.5 kOhm. On the extracted core the residual is now 8.7% at ss_hot and 10.9% at that crossing, and the loop keeps 57.3 degrees at slow and cold transistors at 1.9 V with high resistors and 10 pF. A gate at 160 um gave a further 0.5% but put the string alone under its own ratio limit at ss_hot, and shorter cascodes (320/1) slowed the mirror and made the residual worse.
+The first drawn core met every row but one. On its extraction (`signoff run` of both configurations) the train residual in the high range reached 16.4% at ss_hot and 18.0% at fast, hot transistors at 1.7 V, against 7.7% and 10.5% on the schematic without wire loads. Adding the extracted net capacitances to the schematic one group at a time showed that X and node A carry most of it (X alone gave +5.8% at ss_hot for 81 fF), while the 95 fF on AO and the follower's own nets changed almost nothing. Most of X's load came from inside the drawn devices, where the cascode stripes and the follower input's gate run beside their own drains and sources. The output cascodes went from 480/1.5 to 320/1.5, the sink cascodes from 80/1 to 60/1, the range gate from 240 to 200 um and the trim resistor from 4.1 to 4.5 kOhm. On the extracted core (CI run, `signoff run` of signoff/mamut_rx.toml and the crossings configuration) the residual is now 8.7% at ss_hot and 10.9% at that crossing, and the loop keeps 57.3 degrees at slow and cold transistors at 1.9 V with high resistors and 10 pF. A gate at 160 um gave a further 0.5% but put the string alone under its own ratio limit at ss_hot, and shorter cascodes (320/1) slowed the mirror and made the residual worse.
 
 ## X taken off the middle of the string
 The first rx_range brought the string's top end out to the west edge on a 0.3 um metal2 track. Extracted once with wire resistance, that track added about 10 Ohm to both ranges and took 0.45% off the ratio at ss_hot. The tap now rises straight from the unit's pad to the north edge, the follower sits over it and senses X there, and the jumpers between units are 0.7 to 0.8 um wide. The resistance run (`make ratio-rc`) now reads 4.954 at ss_hot against 4.952 capacitance-only.
