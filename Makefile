@@ -44,10 +44,26 @@ ratio-rc:
 crossings:
 	$(PYTHON) scripts/crossings.py $(JOBS)
 
-# not built yet; each stands in signoff/pending
-model datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@false
+# port runs on the extracted core at every corner, then the long records from the model
+CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+MODEL_RUNS = build/signoff/mamut_rx.sim.model/spec/model
+CI_RUN = build/signoff/mamut_rx
+
+model:
+	signoff sim signoff/mamut_rx.toml model --corner $(CORNERS) -j 5
+	$(PYTHON) scripts/records.py --ports $(MODEL_RUNS) --out build/model
+
+# from the sign-off run's tables, the records and a supply-rejection run
+datasheet: $(CI_RUN)/spec/values.csv build/model/records.csv
+	signoff sim signoff/mamut_rx.toml psr --corner $(CORNERS) -j 5
+	$(PYTHON) scripts/datasheet.py --ci $(CI_RUN) --records build/model/records.csv \
+		--psr build/signoff/mamut_rx.sim.psr --out doc/datasheet.md
+
+$(CI_RUN)/spec/values.csv:
+	signoff run signoff/mamut_rx.toml
+
+build/model/records.csv:
+	$(MAKE) --no-print-directory model
 
 check: test layout signoff
 
