@@ -73,6 +73,13 @@ def bandwidth_hz(ports, range_name, start=1e5, stop=1e10, points=4001):
 
 # Output noise, Eq. (4)
 
+def matched(ports, csens):
+    """The ports with the current gain of the sensor that the noise is asked for."""
+    if math.isclose(csens, ports.csens, rel_tol=1e-3):
+        return ports
+    return ports.with_sensor(csens)
+
+
 def density(ports, name, freq):
     """A port noise density at freq, log-log between the run's points and zero past its last one."""
     values = getattr(ports, name)
@@ -84,6 +91,7 @@ def density(ports, name, freq):
 
 def output_noise(ports, freq, range_name, csens):
     """Output noise terms in V^2/Hz at Z, by source, with the sensor csens at Y."""
+    ports = matched(ports, csens)
     freq = np.asarray(freq, dtype=float)
     kelvin = ports.temp_c + 273.15
     z_x = np.abs(x_impedance(ports, freq, range_name))
@@ -103,6 +111,7 @@ def output_noise(ports, freq, range_name, csens):
 
 def input_noise(ports, freq, range_name, csens):
     """Input-referred noise in A/rtHz, the output noise over the transimpedance."""
+    ports = matched(ports, csens)
     total = output_noise(ports, freq, range_name, csens)["total"]
     return np.sqrt(total) / np.abs(transimpedance(ports, freq, range_name))
 
@@ -138,9 +147,12 @@ def output_noise_records(ports, range_name, csens, time, count, rng):
 def load(path):
     """Ports from the JSON file that the model bench writes for one corner."""
     try:
-        data = json.loads(open(path).read())
+        with open(path) as file:
+            data = json.loads(file.read())
     except FileNotFoundError:
         raise PortDataError(f"{path}: no port-run results") from None
+    except OSError as error:
+        raise PortDataError(f"{path}: {error.strerror}") from None
     except json.JSONDecodeError as error:
         raise PortDataError(f"{path}: not readable as JSON ({error})") from None
     return from_dict(data, str(path))
@@ -183,3 +195,10 @@ def check(ports, where="port data"):
         raise PortDataError(f"{where}: a noise density or frequency is not a positive number")
     if np.any(np.diff(ports.noise_freq) <= 0):
         raise PortDataError(f"{where}: noise frequencies do not rise")
+    for name, value in [*((f"c_string {name}", value) for name, value in ports.c_string.items()),
+                        ("csens", ports.csens)]:
+        if not math.isfinite(value) or value < 0:
+            raise PortDataError(f"{where}: {name} is {value}, not a capacitance")
+    for csens, (beta0, p_beta) in ports.beta_by_sensor.items():
+        if not all(math.isfinite(value) and value > 0 for value in (csens, beta0, p_beta)):
+            raise PortDataError(f"{where}: the current gain taken with {csens} F is not positive")
