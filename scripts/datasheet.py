@@ -36,8 +36,8 @@ RECORD_COLUMNS = ("corner", "range", "csens_pf", "width_ns", "threshold_mv", "sm
 RECORD_SETTINGS = ("csens_pf", "width_ns", "threshold_mv", "small_ua", "full_ua")
 RECORD_TIMES = ("t_small_ns", "t_full_ns", "walk_ps", "jitter_small_ps", "jitter_full_ps")
 RECORD_COUNTS = ("false_triggers", "misses", "trials", "seed")
-TRANSISTOR_ARRAYS = ("freq_hz", "in_a", "zt_high_ohm", "zt_low_ohm")
-TRANSISTOR_NUMBERS = ("in_10meg_pa", "zt_1meg_ohm", "bw_high_mhz")
+TRANSISTOR_ARRAYS = ("freq_hz", "in_a")
+TRANSISTOR_NUMBERS = ("in_10meg_pa", "zt_1meg_ohm", "bw_high_mhz", "bw_low_mhz")
 PLOTS = {
     "transimpedance": "datasheet_transimpedance.png",
     "noise": "datasheet_noise.png",
@@ -535,6 +535,7 @@ def port_values(channel, data, transistor):
         ("High-range bandwidth, model", "MHz", number(model.bandwidth_hz(channel, "high") / 1e6)),
         ("High-range bandwidth, transistors", "MHz", number(transistor["bw_high_mhz"])),
         ("Low-range bandwidth, model", "MHz", number(model.bandwidth_hz(channel, "low") / 1e6)),
+        ("Low-range bandwidth, transistors", "MHz", number(transistor["bw_low_mhz"])),
         ("Noise at 10 MHz, model", "pA/rtHz", number(noise * 1e12)),
         ("Noise at 10 MHz, transistors", "pA/rtHz", number(transistor["in_10meg_pa"])),
     ]
@@ -599,15 +600,26 @@ def worst_record(records, key):
 
 
 def spread(records, key, unit, digits=3):
-    values = sorted({entry[key] for entry in records})
-    return " and ".join(number(value, digits) for value in values) + f" {unit}"
+    values = sorted({entry[key] for entry in records if math.isfinite(entry[key])})
+    if not values:
+        raise DatasheetError(f"records: no {key} in any case")
+    if values[0] == values[-1]:
+        return f"{number(values[0], digits)} {unit}"
+    return f"{number(values[0], digits)} to {number(values[-1], digits)} {unit}"
 
 
 def times(value):
     return number(value, 3) if math.isfinite(value) else "none"
 
 
-def records_section(records):
+def shortfall(ports):
+    """Least and most that the model's high-range bandwidth falls under the transistors', in percent."""
+    shares = [100 * (1 - model.bandwidth_hz(channel, "high") / 1e6 / transistor["bw_high_mhz"])
+              for channel, _, transistor in ports.values()]
+    return min(shares), max(shares)
+
+
+def records_section(records, bandwidth_shortfall):
     cases = {}
     for entry in records:
         cases.setdefault((entry["range"], entry["csens_pf"], entry["width_ns"]), []).append(entry)
@@ -625,15 +637,18 @@ def records_section(records):
         for entry in group:
             finite = [entry[key] for key in ("jitter_small_ps", "jitter_full_ps") if math.isfinite(entry[key])]
             entry["jitter_ps"] = max(finite, default=math.nan)
-        walk, jitter = worst_record(group, "walk_ps"), worst_record(group, "jitter_ps")
+        # failing cases are listed on their own below, so the worst is taken over the passing ones
+        passing = [entry for entry in group if entry["status"] == "pass"]
+        walk, jitter = worst_record(passing, "walk_ps"), worst_record(passing, "jitter_ps")
         rows.append((range_name, number(csens), number(width), times(typical["walk_ps"]),
                      times(typical["jitter_small_ps"]), times(typical["jitter_full_ps"]),
                      f"{times(walk[1]['walk_ps'])} ({walk[0]})" if walk else "none",
                      f"{times(jitter[1]['jitter_ps'])} ({jitter[0]})" if jitter else "none"))
 
     by_range = {name: [entry for entry in records if entry["range"] == name] for name in model.RANGES}
-    settings = [f"In the {name} range the threshold is {spread(group, 'threshold_mv', 'mV')}, "
-                f"the small pulse is {spread(group, 'small_ua', 'uA')} and the full pulse {spread(group, 'full_ua', 'uA')}."
+    settings = [f"In the {name} range the threshold is {spread(group, 'threshold_mv', 'mV')} above the rest level, "
+                f"the full pulse is {spread(group, 'full_ua', 'uA')} and the small pulse, sized in each case so that "
+                f"its noiseless peak is twice the threshold, is {spread(group, 'small_ua', 'uA')}."
                 for name, group in by_range.items() if group]
     failing = [entry for entry in records if entry["status"] != "pass"]
     trials = sorted({entry["trials"] for entry in records})
@@ -645,9 +660,16 @@ def records_section(records):
              "Walk is the shift of the threshold crossing between the small and the full pulse, and jitter is the "
              "spread of the crossing time over the trials. " + " ".join(settings), "",
              f"The records cover {', '.join(corners)}, with {' or '.join(str(count) for count in trials)} trials a case "
-             f"and fixed seeds ({', '.join(str(seed) for seed in seeds[:6])}{', ...' * (len(seeds) > 6)}). The table "
-             "gives the values at tt and the worst over the corners, with the corner in parentheses. Worst jitter is "
-             "the larger of the two amplitudes.", "",
+             f"and fixed seeds {seeds[0]} to {seeds[-1]}, one a case. The table gives the values at tt and the worst "
+             "over the corners where the case passes, with the corner in parentheses. Worst jitter is the larger of "
+             "the two amplitudes.", "",
+             "Note that the model's single poles roll off earlier than the channel's current gain, whose response "
+             "stays flat up to its -3 dB point, so the model's high-range bandwidth sits "
+             f"{number(bandwidth_shortfall[0], 2)} to {number(bandwidth_shortfall[1], 2)} % under the "
+             "transistors' (see the port parameters). The walk, the jitter and the 1 ns failures below are therefore "
+             "on the slow side. A 1 ns pulse fails where even full scale cannot reach twice the threshold, because "
+             "its charge is too small for the bandwidth. Its small pulse is then above full scale, which is why "
+             "such cases show a negative walk.", "",
              *table(("Range", "Sensor (pF)", "Width (ns)", "Walk at tt (ps)", "Jitter at tt, small (ps)",
                      "Jitter at tt, full (ps)", "Worst walk (ps)", "Worst jitter (ps)"), rows), ""]
     if failing:
@@ -707,7 +729,7 @@ def build(args):
     # every section before any file is written, so a failure leaves the old datasheet whole
     lines = (header(args, date) + introduction() + pins() + conditions(corners) + specification(entries, date)
              + port_section(ports) + psr_section(psr_figures) + ringing_section(ringing, pulses)
-             + records_section(records) + plot_section())
+             + records_section(records, shortfall(ports)) + plot_section())
 
     plot_transimpedance(ac, plots / PLOTS["transimpedance"])
     plot_noise(ports, plots / PLOTS["noise"])

@@ -79,7 +79,7 @@ def test_psr_log_without_its_figure_fails():
 
 def test_failing_record_is_listed():
     records = datasheet.read_records(CASES / "datasheet_records.csv")
-    text = "\n".join(datasheet.records_section(records))
+    text = "\n".join(datasheet.records_section(records, (15.0, 23.0)))
     assert "| high | 33 | 7 | 250 | 44 | 7.4 | 310 (ss_hot) | 52 (ss_hot) |" in text
     assert "| ff_cold | high | 33 | 7 | fail | 500 of 500 | 0 of 500 | small pulse never crosses the threshold |" in text
 
