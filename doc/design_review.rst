@@ -102,12 +102,12 @@ A later review read the plan for the drawn core, its sign-off and the model agai
      - A fault that patches only the follower netlist no longer reaches the simulation once the extracted core is signed off.
      - high
      - follower_well_on_vdd patches the netlist and layout/rx_follower.tcl together, with ``make layout`` as its build step. The layout fault is the mirror's cascode units drawn drain-out, which LVS cannot see, aimed at the train bench, which reads Z alone.
-     - CI run, faults check 2 of 2: the first caught by the pulse row, the second by the train residual (16.9% at ss_hot in a single run of the patched copy, against 8.7%).
+     - CI run, faults check 3 of 3: the follower well caught by the pulse row, the cascodes by the train residual (16.9% at ss_hot against 8.7%), and the model-moving fault (the load mirror's degeneration shorted, which raises the Y-port voltage noise) by the noise row (10.48 pA/rtHz at ff_hot against 8.66). A single model-bench run of the patched copy at ff_hot gives a Y-port voltage noise of 3.74 nV/rtHz at 10 MHz against 2.54, and the model then reads 10.38 pA/rtHz.
    * - L3
      - The model's X-port runs cannot separate the conveyor from the string while the string is tied to X inside rx_core.
      - high
      - rx_core brings out X and the string's top end XS as two ports, joined in rx_channel. The ac bench probes X as xdut.x.
-     - rx_core and rx_channel pass LVS with the split ports (CI run). The port runs themselves wait for the model, which stands in signoff/pending.
+     - rx_core and rx_channel pass LVS with the split ports (CI run). The model bench in the CI run holds XS at VREF and off X, takes the string from its own run and adds it back once: r_x 1.0 MOhm, C_x 306 fF and the string 6.01 kOhm at ss_hot, with the model's transimpedance at 1 MHz 5.764 kOhm against the channel's 5.767 and its noise 8.21 against 8.26 pA/rtHz. The model's high-range bandwidth is 45.7 MHz there against the ac bench's 54.5, because a single pole stands in for the current gain.
    * - L4
      - The drawn core is not the product, and its loops close only as ideal nodes.
      - medium
