@@ -43,7 +43,7 @@ def deck(source, folder, settings):
     lines = text.splitlines()
     if "@" in text.split(".control")[0] or ".include circuits/rx_core.sp" in text:
         raise BenchError(f"{source}: a path was left unfilled")
-    if not source.name == "ports.sp":
+    if source.name != "ports.sp":
         lines.insert(1, f".include {settings['header']}")
     target = folder / source.name
     target.write_text("\n".join(lines) + "\n")

@@ -6,6 +6,8 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
+from mamut_rx import measure
+
 BOLTZMANN = 1.380649e-23
 RANGES = ("high", "low")
 
@@ -66,9 +68,8 @@ def transimpedance(ports, freq, range_name):
 
 
 def bandwidth_hz(ports, range_name, start=1e5, stop=1e10, points=4001):
-    from mamut_rx.measure import bandwidth_hz as half_power
     freq = np.logspace(math.log10(start), math.log10(stop), points)
-    return half_power(freq, np.abs(transimpedance(ports, freq, range_name)))
+    return measure.bandwidth_hz(freq, np.abs(transimpedance(ports, freq, range_name)))
 
 
 # Output noise, Eq. (4)
@@ -146,6 +147,11 @@ def output_noise_records(ports, range_name, csens, time, count, rng):
 
 def load(path):
     """Ports from the JSON file that the model bench writes for one corner."""
+    return from_dict(read(path), str(path))
+
+
+def read(path):
+    """The model bench's JSON for one corner, as written."""
     try:
         with open(path) as file:
             data = json.loads(file.read())
@@ -155,7 +161,7 @@ def load(path):
         raise PortDataError(f"{path}: {error.strerror}") from None
     except json.JSONDecodeError as error:
         raise PortDataError(f"{path}: not readable as JSON ({error})") from None
-    return from_dict(data, str(path))
+    return data
 
 
 def from_dict(data, where="port data"):

@@ -4,7 +4,6 @@
 import argparse
 import csv
 import datetime
-import json
 import math
 import re
 import sys
@@ -221,10 +220,10 @@ def read_ports(ci, corners):
     for corner in corners:
         path = ci / "spec" / "model" / corner / "ports.json"
         try:
-            ports = model.load(path)
+            data = model.read(path)
+            ports = model.from_dict(data, str(path))
         except model.PortDataError as error:
             raise DatasheetError(str(error)) from None
-        data = json.loads(path.read_text())
         if data.get("corner") != corner:
             raise DatasheetError(f"{path}: written for corner {data.get('corner')!r}, not {corner}")
         for key in ("vdd", "temp_c", "csens_f"):

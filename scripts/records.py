@@ -151,10 +151,7 @@ def cases(ports_by_corner, trials=TRIALS):
 def load_corners(folder, corners):
     ports_by_corner = {}
     for corner in corners:
-        try:
-            ports_by_corner[corner] = model.load(Path(folder) / corner / "ports.json")
-        except OSError as error:
-            raise model.PortDataError(f"{folder}/{corner}/ports.json: {error.strerror}") from None
+        ports_by_corner[corner] = model.load(Path(folder) / corner / "ports.json")
     return ports_by_corner
 
 
