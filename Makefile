@@ -17,7 +17,7 @@ size:
 	$(PYTHON) scripts/size.py
 
 bench:
-	signoff sim signoff/mamut_rx.toml $(BENCHES) --corner tt -j $(JOBS)
+	signoff sim signoff/mamut_rx.toml $(BENCHES) --corner tt -j $(JOBS) --schematic
 
 plots:
 	$(PYTHON) scripts/plots.py
