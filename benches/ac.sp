@@ -9,28 +9,23 @@ isens y 0 dc 0 ac 1
 
 .control
 set num_threads=1
-ac dec 40 1e5 1e10
-alter vrange dc = 0
-ac dec 40 1e5 1e10
+set filetype=binary
 
-* gate resistance and output resistance at X from the string's own nodes at 100 kHz
-* q is the unit resistor's current, high over low; it falls short of 1 by the share lost to r_x
-let vxh = abs(ac1.v(xdut.x)[0] - ac1.v(vref)[0])
-let vxl = abs(ac2.v(xdut.x)[0] - ac2.v(vref)[0])
-let vah = abs(ac1.v(xdut.xcore.xrange_a)[0] - ac1.v(vref)[0])
-let val = abs(ac2.v(xdut.xcore.xrange_a)[0] - ac2.v(vref)[0])
-let q = (vxh - vah)/(vxl - val)
-let gx = (1 - q)/(vxh - q*vxl)
-let rx_mohm = 1e-6/gx
-let unit = (vxh - vah)/(1 - vxh*gx)
-let ron_ohm = unit*val/(vxl - val)
-echo "rx_mohm = $&rx_mohm"
-echo "ron_ohm = $&ron_ohm"
+* each range: the sweep, then every node at 100 kHz alone, so the post script finds the string's node A
+* by either of its names (xrange.a on the schematic, xrange_a in the extracted netlist)
+ac dec 40 1e5 1e10
+ac lin 1 1e5 1e5
+write ac_nodes.raw
+alter vrange dc = 0
+ac lin 1 1e5 1e5
+set appendwrite
+write ac_nodes.raw
+unset appendwrite
+ac dec 40 1e5 1e10
 
 * both responses, for the bandwidth and ratio in the post script and for the plots
 let zt_high = ac1.v(z)
-let zt_low = ac2.v(z)
-set filetype=binary
+let zt_low = ac4.v(z)
 write ac.raw zt_high zt_low
 .endc
 .end

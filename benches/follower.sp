@@ -3,7 +3,7 @@ mamut-rx follower loop gain, probe between FA and FG
 .include benches/fixture.sp
 vrange range_src 0 {vdd}
 rrange range_src range 1k
-xdut vdd 0 y z range vref ibias ao ao fa fg x x rx_core
+xdut vdd 0 y z range vref vref ibias ao ao fa fg x x bd rx_core
 isens y 0 dc 0
 vprobe fg fa dc 0 ac 1
 iprobe 0 fg dc 0 ac 0

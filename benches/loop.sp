@@ -3,7 +3,7 @@ mamut-rx input loop gain, probe between AO and SG
 .include benches/fixture.sp
 vrange range_src 0 0
 rrange range_src range 1k
-xdut vdd 0 y z range vref ibias ao sg fa fa x x rx_core
+xdut vdd 0 y z range vref vref ibias ao sg fa fa x x bd rx_core
 isens y 0 dc 0
 vprobe sg ao dc 0 ac 1
 iprobe 0 sg dc 0 ac 0

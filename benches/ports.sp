@@ -28,7 +28,7 @@ ibiasp vdd ibiasp 20u
 rbiasp vdd ibiasp 1meg
 vrangep rangep_src 0 {vdd}
 rrangep rangep_src rangep 1k
-xp vdd 0 yp zp rangep vrefp ibiasp aop aop fap fap xp xsp rx_core
+xp vdd 0 yp zp rangep vrefp vrefp ibiasp aop aop fap fap xp xsp bdp rx_core
 csp yp 0 {csens}
 czp zp 0 0.5p
 iyp yp 0 dc 0 ac 1

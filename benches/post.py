@@ -20,12 +20,27 @@ def plots(folder, name, count):
     return found
 
 
+def node_a(sweep):
+    names = [name for name in sweep.variables if name.lower().removesuffix(")").endswith(("xrange.a", "xrange_a"))]
+    if len(names) != 1:
+        raise KeyError(f"the string's node A is not in plot '{sweep.name}' once ({len(names)} found)")
+    return sweep[names[0]]
+
+
 def ac(folder):
     sweep = plots(folder, "ac.raw", 1)[0]
     high, low = sweep.vector("zt_high"), sweep.vector("zt_low")
     yield "bw_high_mhz", measure.bandwidth_hz(sweep.scale, high) / 1e6
     yield "bw_low_mhz", measure.bandwidth_hz(sweep.scale, low) / 1e6
     yield "range_ratio", measure.value_at(sweep.scale, high, 1e6) / measure.value_at(sweep.scale, low, 1e6)
+
+    # gate resistance and output resistance at X from the string's own nodes at 100 kHz
+    high_nodes, low_nodes = plots(folder, "ac_nodes.raw", 2)
+    x_high, x_low = (abs(plot.vector("xdut.x")[0] - plot.vector("vref")[0]) for plot in (high_nodes, low_nodes))
+    a_high, a_low = (abs(node_a(plot)[0] - plot.vector("vref")[0]) for plot in (high_nodes, low_nodes))
+    rx_mohm, ron_ohm = measure.string_figures(x_high, a_high, x_low, a_low)
+    yield "rx_mohm", rx_mohm
+    yield "ron_ohm", ron_ohm
 
 
 def margins(folder, name):

@@ -75,15 +75,15 @@ pin Y metal3 0.0 [expr {$track_y(Y) - 0.25}] 0.5 [expr {$track_y(Y) + 0.25}]
 lassign [pin_box $follower Z] x1 y1 x2 y2
 pin Z metal2 $x1 $y1 $x2 $y2
 
-# RANGE and VREF at the string's south edge
-# the string current enters VREF here, so the port sits on the string's own wide VREF pin
+# RANGE and VRET at the string's south edge, VREF on the input's north edge
+# the string and gate current return on VRET at the string's own wide pin; VREF only reaches the pair's gate
+# the VREF track stays free for the join that rx_channel draws
 lassign [pin_box $range RANGE] x1 y1 x2 y2
 pin RANGE metal2 $x1 $y1 $x2 $y2
-set vref_range [drop $range VREF $track_y(VREF)]
-set vref_input [drop $input VREF $track_y(VREF)]
-hwire metal3 $track_y(VREF) $vref_input $vref_range
-lassign [pin_box $range VREF] x1 y1 x2 y2
+lassign [pin_box $input VREF] x1 y1 x2 y2
 pin VREF metal2 $x1 $y1 $x2 $y2
+lassign [pin_box $range VREF] x1 y1 x2 y2
+pin VRET metal2 $x1 $y1 $x2 $y2
 
 lassign [pin_box $bias IBIAS] x1 y1 x2 y2
 pin IBIAS metal2 $x1 $y1 $x2 $y2
@@ -101,7 +101,8 @@ hwire metal3 $track_y(M) $m_input $m_mirror
 
 # bias lines to the mirror
 foreach net {NC NS PC} {
-    hwire metal3 $track_y($net) [drop $mirror $net $track_y($net)] [drop $bias $net $track_y($net)]
+    set bias_drop($net) [drop $bias $net $track_y($net)]
+    hwire metal3 $track_y($net) [drop $mirror $net $track_y($net)] $bias_drop($net)
 }
 
 # PT across the gap between the bottom-row cells
@@ -147,6 +148,10 @@ pin X metal3 [expr {$x_pin - 0.2}] [expr {$x_over - 0.2}] [expr {$x_pin + 0.2}] 
 # XS: the string's top end, left apart from X here
 lassign [pin_box $range X] x1 y1 x2 y2
 pin XS metal2 $x1 $y1 $x2 $y2
+
+# BD: the sink line offered to the discriminator, labelled on its track at the bias drop
+set x $bias_drop(NS)
+pin BD metal3 [expr {$x - 0.25}] [expr {$track_y(NS) - 0.25}] [expr {$x + 0.25}] [expr {$track_y(NS) + 0.25}]
 
 # ground in metal4: bottom rails joined in metal1, top-row rails through stacks
 rect metal1 0.0 0.0 [expr {$vss_x + 2.0}] 2.0

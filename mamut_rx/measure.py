@@ -364,3 +364,15 @@ def ringing_pct(time, vout, vbase, level):
     overshoot = max(0.0, float(above[peak]) - level)
     undershoot = max(0.0, -float(above[peak:].min()))
     return 100 * overshoot / level, 100 * undershoot / level
+
+
+def string_figures(x_high, a_high, x_low, a_low):
+    """Output resistance at X (MOhm) and the range gate's resistance (Ohm) from the string's node levels.
+
+    Each argument is |v - VREF| for a unit test current into Y, at X and at node A, in each range. The unit
+    current of the top resistor, high range over low, falls short of 1 by the share that r_x takes.
+    """
+    share = (x_high - a_high) / (x_low - a_low)
+    conductance = (1 - share) / (x_high - share * x_low)
+    unit = (x_high - a_high) / (1 - x_high * conductance)
+    return 1e-6 / conductance, unit * a_low / (x_low - a_low)

@@ -47,6 +47,8 @@ def test_ac_post_on_two_poles(tmp_path):
     assert values["bw_low_mhz"] == [pytest.approx(120, rel=1e-3)]
     ratio = 5 * abs(1 + 1j / 120) / abs(1 + 1j / 40)
     assert values["range_ratio"] == [pytest.approx(ratio, rel=1e-4)]
+    assert values["rx_mohm"] == [pytest.approx(1.0, rel=1e-6)]
+    assert values["ron_ohm"] == [pytest.approx(1 / (1 / 4e3 + 1 / 10), rel=1e-6)]
 
 
 def known_loop(freq, c2):
