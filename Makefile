@@ -3,6 +3,7 @@ PYTHON_EXE ?= python3
 JOBS ?= 8
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES = rx_bias rx_input rx_mirror rx_range rx_follower
+DISC_PARTS = rx_disc_hold rx_disc_dac rx_disc_comp
 BENCHES = ac noise loop follower train linearity idle channel pulse powerup
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -26,7 +27,7 @@ plots:
 # every cell from nothing, leaves first
 layout:
 	rm -rf build/layout
-	$(MAKE) --no-print-directory $(addprefix layout-,$(LEAVES) rx_core rx_channel)
+	$(MAKE) --no-print-directory $(addprefix layout-,$(LEAVES) rx_core rx_channel $(DISC_PARTS) rx_disc rx_pixel)
 
 layout-%:
 	@mkdir -p build/layout
@@ -34,7 +35,7 @@ layout-%:
 
 # capacitance-only netlists of every drawn cell, as sign-off simulates them
 pex:
-	for cell in $(LEAVES); do signoff extract signoff/$$cell.toml || exit 1; done
+	for cell in $(LEAVES) rx_disc rx_pixel; do signoff extract signoff/$$cell.toml || exit 1; done
 
 # the range string once with wire resistance, which capacitance-only sign-off can't see
 ratio-rc:

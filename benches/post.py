@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from mamut_rx import measure  # noqa: E402
@@ -27,12 +29,16 @@ def node_a(sweep):
     return sweep[names[0]]
 
 
-def ac(folder):
+def pixel_ac(folder):
     sweep = plots(folder, "ac.raw", 1)[0]
     high, low = sweep.vector("zt_high"), sweep.vector("zt_low")
     yield "bw_high_mhz", measure.bandwidth_hz(sweep.scale, high) / 1e6
     yield "bw_low_mhz", measure.bandwidth_hz(sweep.scale, low) / 1e6
     yield "range_ratio", measure.value_at(sweep.scale, high, 1e6) / measure.value_at(sweep.scale, low, 1e6)
+
+
+def ac(folder):
+    yield from pixel_ac(folder)
 
     # gate resistance and output resistance at X from the string's own nodes at 100 kHz
     high_nodes, low_nodes = plots(folder, "ac_nodes.raw", 2)
@@ -127,7 +133,58 @@ def linearity(folder):
         yield figure, measure.linearity_pct(sweep.scale, sweep.vector("z"))
 
 
-BENCHES = {function.__name__: function for function in (ac, loop, follower, train, pulse, channel, powerup, linearity)}
+def environment(name):
+    if name not in os.environ:
+        raise KeyError(f"{name} is not set, so the run's corner or parameter is unknown")
+    return float(os.environ[name])
+
+
+# each pulse of the pixel's run judged against its own peak at Z
+def hits(folder):
+    run = plots(folder, "hits.raw", 1)[0]
+    time = run.scale
+    level = environment("SIGNOFF_VDDD") / 2
+    spans = measure.pulse_spans(time, run.vector("iin"), 1e-6)
+    high = [np.interp(start, time, run.vector("range")) > level for start, _, _ in spans]
+    wrong, judged, step = measure.hit_errors(time, run.vector("z"), run.vector("hit"), spans, high,
+                                             environment("SIGNOFF_THR"), level)
+    yield "hits_wrong", wrong
+    yield "hits_judged", judged
+    yield "step_mv", step * 1e3
+
+
+def acquire(folder):
+    run = plots(folder, "acquire.raw", 1)[0]
+    time = run.scale
+    level = environment("SIGNOFF_VDDD") / 2
+    spans = measure.pulse_spans(time, run.vector("iin"), 1e-6)
+    edges = measure.crossings(time, run.vector("hit"), level)
+    if "en" in (name.removeprefix("v(").removesuffix(")") for name in run.variables):
+        reference = measure.crossings(time, run.vector("en"), level)[0]
+    else:
+        # end of the supply ramp
+        vdd = run.vector("vdd")
+        reference = measure.crossings(time, vdd, 0.999 * vdd[-1])[0]
+    delay, wrong = measure.acquisition(spans, edges, reference)
+    yield "acq_us", delay / US
+    yield "acq_wrong", wrong
+
+
+# a pulse that fires at code 10 against the same pulse at code 31, which does not
+def kick(folder):
+    fired, quiet = plots(folder, "kick.raw", 2)
+    level = environment("SIGNOFF_VDDD") / 2
+    if measure.crossings(fired.scale, fired.vector("hit"), level).size != 1:
+        raise ValueError("the code-10 run did not fire exactly once")
+    if measure.crossings(quiet.scale, quiet.vector("hit"), level).size != 0:
+        raise ValueError("the code-31 run fired")
+    start, stop = 0.19 * US, 0.34 * US
+    yield "kick_z_mv", 1e3 * measure.kickback(fired.scale, fired.vector("z"), quiet.scale, quiet.vector("z"),
+                                              start, stop)
+
+
+BENCHES = {function.__name__: function for function in (ac, loop, follower, train, pulse, channel, powerup, linearity,
+                                                   pixel_ac, hits, acquire, kick)}
 
 
 def main(arguments):

@@ -195,3 +195,27 @@ proc stack {from to x1 y1 x2 y2} {
         }
     }
 }
+
+# rx_core's two loops closed and X joined to the string's top end, drawn in the cell that places the core
+proc close_loops {core} {
+    # input loop: AO to SG over the input's north edge, short because AO's pole sets the margin
+    lassign [pin_box $core AO] a1 b1 a2 b2
+    lassign [pin_box $core SG] s1 t1 s2 t2
+    set strap_y [expr {$b2 + 0.5}]
+    rect metal2 $a1 $b1 $a2 [expr {$strap_y + 0.2}]
+    rect metal2 $s1 $t1 $s2 [expr {$strap_y + 0.2}]
+    rect metal2 [expr {min($a1, $s1)}] [expr {$strap_y - 0.2}] [expr {max($a2, $s2)}] [expr {$strap_y + 0.2}]
+
+    # follower loop: FA to FG along the follower's south edge
+    lassign [pin_box $core FA] a1 b1 a2 b2
+    lassign [pin_box $core FG] s1 t1 s2 t2
+    rect metal2 [expr {min($a1, $s1)}] [expr {$b1 + 0.2}] [expr {max($a2, $s2)}] [expr {$b1 + 0.7}]
+
+    # X down to the string's top end
+    lassign [pin_box $core X] a1 b1 a2 b2
+    lassign [pin_box $core XS] s1 t1 s2 t2
+    set x [expr {($a1 + $a2) / 2.0}]
+    set join_y [expr {($t1 + $t2) / 2.0}]
+    rect metal3 [expr {$x - 0.2}] [expr {$join_y - 0.3}] [expr {$x + 0.2}] $b2
+    stack metal2 metal3 [expr {$x - 0.2}] [expr {$join_y - 0.2}] [expr {$x + 0.2}] [expr {$join_y + 0.2}]
+}

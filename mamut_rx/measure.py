@@ -376,3 +376,94 @@ def string_figures(x_high, a_high, x_low, a_low):
     conductance = (1 - share) / (x_high - share * x_low)
     unit = (x_high - a_high) / (1 - x_high * conductance)
     return 1e-6 / conductance, unit * a_low / (x_low - a_low)
+
+
+# Discriminator
+
+def crossings(time, values, level, rising=True):
+    """Times at which values cross level, upward (or downward), interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float) - level
+    if rising:
+        index = np.flatnonzero((values[:-1] < 0) & (values[1:] >= 0))
+    else:
+        index = np.flatnonzero((values[:-1] > 0) & (values[1:] <= 0))
+    fraction = values[index] / (values[index] - values[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def pulse_spans(time, current, level):
+    """(start, stop, peak) of each input pulse, from its crossings of level."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    starts = crossings(time, current, level)
+    stops = crossings(time, current, level, rising=False)
+    if len(starts) != len(stops) or np.any(stops <= starts):
+        raise ValueError(f"{len(starts)} pulse starts and {len(stops)} ends do not pair up")
+    spans = []
+    for start, stop in zip(starts, stops):
+        inside = (time >= start) & (time <= stop)
+        spans.append((float(start), float(stop), float(current[inside].max())))
+    return spans
+
+
+def hit_errors(time, z, hit, spans, high, code, hit_level, window=250e-9, before=50e-9):
+    """Pulses with a wrong number of HIT edges, plus HIT edges that belong to no pulse.
+
+    spans are (start, stop, peak) of the input pulses and high tells which of them ran in the high range.
+    The threshold at Z is code steps of 1 uA times the high range's transimpedance, which the longest
+    high-range pulse gives from its plateau. A pulse whose peak at Z clears the threshold by two steps
+    must fire exactly once, one that stays two steps below must not fire, and one in between may fire once.
+    """
+    time = np.asarray(time, dtype=float)
+    z = np.asarray(z, dtype=float)
+    edges = crossings(time, hit, hit_level)
+    longest = max((span for span, in_high in zip(spans, high) if in_high), key=lambda span: span[1] - span[0])
+    base = mean_over(time, z, longest[0] - before, longest[0] - 5e-9)
+    plateau = mean_over(time, z, longest[1] - 5e-9, longest[1] - 1e-9)
+    step = 1e-6 * (plateau - base) / longest[2]
+
+    wrong, judged, claimed = 0, 0, 0
+    for start, stop, peak in spans:
+        base = mean_over(time, z, start - before, start - 5e-9)
+        inside = (time >= start) & (time <= start + window)
+        height = z[inside].max() - base
+        count = int(np.sum((edges >= start) & (edges < start + window)))
+        claimed += count
+        if height >= (code + 2) * step:
+            judged += 1
+            wrong += count != 1
+        elif height <= (code - 2) * step:
+            judged += 1
+            wrong += count != 0
+        else:
+            wrong += count > 1
+    return wrong + (len(edges) - claimed), judged, step
+
+
+def acquisition(spans, edges, reference, window=60e-9):
+    """Time from reference to the first HIT edge, and the HIT edges or pulses that went wrong.
+
+    Before the first edge every pulse may stay silent. An edge before reference, an edge that belongs to
+    no pulse, and a later pulse that does not fire exactly once are each one wrong.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise ValueError("HIT never fires, so acquisition never ends in the run")
+    first = float(edges[0])
+    wrong = int(np.sum(edges < reference))
+    claimed = 0
+    for start, _, _ in spans:
+        count = int(np.sum((edges >= start) & (edges < start + window)))
+        claimed += count
+        if start + window > first:
+            wrong += count != 1
+    return first - reference, wrong + (edges.size - claimed)
+
+
+def kickback(time, z, quiet_time, quiet_z, start, stop):
+    """Largest move of z against a run where nothing fired, from start to stop, with the offset at start removed."""
+    span, part = window(time, z, start, stop)
+    quiet = np.interp(span, np.asarray(quiet_time, dtype=float), np.asarray(quiet_z, dtype=float))
+    difference = part - quiet
+    return float(np.max(np.abs(difference - difference[0])))
