@@ -2,7 +2,7 @@
 .param thr=10 zdark=1.0
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
-vz z_src 0 {zdark}
+vz z_src 0 pwl 0 {zdark} 1 {zdark}
 rz z_src z 20
 chit hit 0 20f
 
@@ -28,4 +28,5 @@ ven en_src 0 {vddd}
 ren en_src en 1k
 vrange range_src 0 {vddd}
 rrange range_src range 1k
-xdut z hit thr4 thr3 thr2 thr1 thr0 en range bd vdd 0 vddd 0 rx_disc
+xdut z hit thr4 thr3 thr2 thr1 thr0 en range rcore bd vdd 0 vddd 0 rx_disc
+crcore rcore 0 50f

@@ -78,55 +78,65 @@ xrt5 rt4 ZB VSS sky130_fd_pr__res_high_po_5p73 l=16.37
 xrtd1 VSS VSS VSS sky130_fd_pr__res_high_po_5p73 l=16.37
 xrtd2 VSS VSS VSS sky130_fd_pr__res_high_po_5p73 l=16.37
 
-* ZT filter, about 0.5 pF to ZB: R_t's noise and the units' noise stop near 60 MHz,
-* and a HIT edge's kick through the comparator's gate lands on a capacitor
-xcft ZT ZB sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* ZT to VSS, about 3.5 pF of gate: R_t's and the units' noise stop near 9 MHz, and the charge that
+* the comparator's gate returns on a pulse's edge moves ZT by about 1% of the edge
+xczt VSS ZT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends rx_disc_dac
 
-* rx_disc_hold: the baseline holder, an OTA follower of Z into CB, and the buffer from CB to ZB
-* the loop takes the buffer's level shift and offset inside it, so ZB sits on Z's dark level
+* rx_disc_hold: the baseline holder, a two-stage Miller loop from Z to ZB
+* an OTA drives CB, the gate of a common-source sink M2 at ZB; M2 sinks the DAC's whole 29.8 uA,
+* a current that no code changes, so CB sits at one level whatever Z's dark level is, and the
+* two stages' gain (near 80 dB) holds ZB on Z's dark level within a small fraction of a step
 .subckt rx_disc_hold Z ZB FAST BN BD VDD VSS
 
-* slow OTA, always on, 0.48 uA tail, output mirrors 4:1
-* gm/4 over CB puts the baseline corner near 70 kHz, inside the plan's 20 to 100 kHz
-* long, wide pair: its offset lands straight on the threshold
-xsa sa Z st VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-xsb sb ZB st VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-xst st BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16
-xsla sa sa VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74
-xslb sb sb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74
-xsoa CB sa VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsob sm sb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsmd sm sm VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsmo CB sm VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* input filter, about 100 kOhm into 0.45 pF (3.5 MHz): the holder needs only Z's slow part, and the
+* filter keeps a pulse's edge from reaching ZB through the pairs' gate capacitance, and their load off Z
+xrzf Z zf VSS sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+xczf VSS zf VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* fast OTA, on only while FAST: 10 uA tail, output mirrors 1:1, a few MHz with CB
-xfa fa Z ft VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-xfb fb ZB ft VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+* slow OTA, always on, 0.48 uA tail, output mirrors 4:1
+* gm/4 over the 4 pF Miller capacitor puts the baseline corner near 70 kHz, inside the plan's 20 to 100 kHz
+* its offset lands straight on the threshold: a wide pair in weak inversion, and mirrors of L=20 in
+* strong inversion, each output device a quarter of its diode at the same current density
+* ZB on the A side, as M2 inverts
+xsa sa ZB st VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+xsb sb zf st VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
+xst st BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16
+xsla sa sa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 nf=4 ad=1.16 as=1.74 pd=2.32 ps=6.32
+xslb sb sb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 nf=4 ad=1.16 as=1.74 pd=2.32 ps=6.32
+xsoa CB sa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsob sm sb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsmd sm sm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsmo CB sm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fast OTA, on only while FAST: 5 uA tail, output mirrors 1:1, near 3 MHz with the Miller capacitor
+* regular-Vt PMOS here: lvt ones, off with their gates at VDD, leak tens of nA into CB at 125 C,
+* as much as the slow OTA's whole output, and ZB then sits 30 mV over Z
+xfa fa ZB ft VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xfb fb zf ft VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 xfs ft FAST fs VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xft fs BD ftr VSS sky130_fd_pr__nfet_01v8 w=5.7 l=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
-xftr ftr VSS VSS sky130_fd_pr__res_high_po_0p35 l=17.2
-xfla fa fa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xflb fb fb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfoa CB fa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfob fm fb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a quarter of a BD unit: a quarter of its width over four times its resistor
+xft fs BD ftr VSS sky130_fd_pr__nfet_01v8 w=2.85 l=1 ad=0.827 as=0.827 pd=6.28 ps=6.28
+xftr ftr VSS VSS sky130_fd_pr__res_high_po_0p35 l=34.4
+xfla fa fa VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xflb fb fb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfoa CB fa VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfob fm fb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfmd fm fm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfmo CB fm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* CB, 4 pF MIM to VSS
-xcb CB VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* Miller capacitor, 4 pF MIM from CB to ZB: the loop's dominant pole
+xcc ZB CB sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
-* buffer, a flipped voltage follower: M1 carries a fixed 10 uA, M2 sinks whatever ZB is given
-* M1 lvt in its own well tied to ZB, so CB sits 0.4 to 0.6 V under ZB with no body effect
-xm1 bx CB ZB ZB sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
-xib bx BD ibr VSS sky130_fd_pr__nfet_01v8 w=5.7 l=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
-xibr ibr VSS VSS sky130_fd_pr__res_high_po_0p35 l=17.2
-* M2 sinks the DAC's 29.8 uA less M1's 10 uA
-xm2 ZB bx VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+* M2, the sink: L=1 for gain, 29.8 uA at about 0.55 V on CB
+xm2 ZB CB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+* ZB to VSS, about 2 pF of gate: above the loop's band M2 looks like 1/gm near 3 kOhm, and
+* this capacitor holds ZB still at HIT's edges; M2's pole stays near 25 MHz, far above the loop
+xczb VSS ZB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends rx_disc_hold
 
 * rx_disc_comp: comparator, HIT gate and driver, hysteresis
-.subckt rx_disc_comp Z ZT HIT ENL ACQB BN BD VDD VSS VDDD VSSD
+.subckt rx_disc_comp Z ZT ZB HIT ENL ACQB BN BD VDD VSS VDDD VSSD
 
 * preamp, NMOS pair on two BD units (40 uA)
 * 24/0.5 keeps the pair's offset near 1.2 mV sigma and its load on Z near 70 fF
@@ -145,15 +155,18 @@ xcob cm cb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd
 xcmd cm cm VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcmo co cm VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* hysteresis on the falling trip alone: while HIT is high, three BN units (0.72 uA) leave ZT
-* through R_t, so ZT drops 3.5 mV
-xhs ZT HIT hsn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* hysteresis on the falling trip alone: three BN units (0.72 uA) always flow, from ZB while the
+* comparator is low and from ZT while it is high, so ZT drops 3.5 mV; steering keeps HSN within
+* the threshold of ZT, so an edge shares no charge with ZT, and ZB's buffer sees the same current
+xhs ZT c2 hsn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhsb ZB c1 hsn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhi hsn BN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 nf=3 ad=0.58 as=0.58 pd=2.16 ps=2.16
 
 * gain to logic on VDDD: two inverters, a NAND3 with ACQB and ENL, the HIT driver
-* the first inverter is small, so CO carries little
-xg1n c1 co VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xg1p c1 co VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the first inverter is small, so CO carries little, and its NMOS is the wider one: its trip near
+* 0.7 V puts CO where the 1:2 mirrors' drain voltages match best, for the least systematic offset
+xg1n c1 co VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xg1p c1 co VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xg2n c2 c1 VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg2p c2 c1 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xg3n1 hn c2 g3a VSSD sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -170,7 +183,7 @@ xg4p HIT hn VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 * rx_disc_acq: the ACQ one-shot, about 1 us after EN rises, after either RANGE edge, and after power-up
 * two timing capacitors charge from 0 V through one DAC unit each; a capacitor at 0 V means ACQ,
 * which is also the state the supply ramp starts in. No clock.
-.subckt rx_disc_acq EN RANGE ENL ACQB FAST PG VDD VSS
+.subckt rx_disc_acq EN RANGE RCORE ENL ACQB FAST PG VDD VSS
 
 * inputs, from the VDDD logic into inverters on VDD
 xe1n enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -187,12 +200,12 @@ xr2p r rb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xtes tes PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtew te enb tes VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xter te enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcte te VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcte te VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=16
 
 * RANGE timer: TR pulled to VSS by a short pulse on either RANGE edge, charged by one unit
 xtrs tr PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtrr tr pe VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xctr tr VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xctr tr VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=16
 
 * edge pulse: r against a copy delayed by about 5 ns (30 kOhm into a 0.15 pF gate)
 xrd r rdn VSS sky130_fd_pr__res_high_po_0p35 l=35
@@ -201,6 +214,12 @@ xd1n rd1 rdn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 xd1p rd1 rdn VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2n rdel rd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xd2p rdel rd1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RCORE, the range that the channel sees: RANGE delayed by the same 5 ns, so every mode change
+* reaches the string only after ACQ already holds HIT low
+xrc1n rc1 rdel VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrc1p rc1 rdel VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrc2n RCORE rc1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrc2p RCORE rc1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pe = r xor rdel, from three NAND2s
 xx1n1 xa r xa1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xx1n2 xa1 rd1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -229,11 +248,14 @@ xsrn1 srn tr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 xsrp3 srp srb VSS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsrn3 srn srb VDD VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ACQB = TE high and TR high: NOR of the two inverted trigger outputs
+* ACQB = TE high, TR high and no RANGE edge pulse: NOR of the two inverted trigger outputs and PE,
+* so ACQ starts within a few gate delays of a RANGE edge, before TR has even begun to fall
 xq1n1 ACQB seb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xq1n2 ACQB srb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xq1n3 ACQB pe VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xq1p1 ACQB seb q1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xq1p2 q1 srb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xq1p2 q1 srb q2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xq1p3 q2 pe VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xq2n acq ACQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xq2p acq ACQB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * FAST = ACQ and EN, so a disabled pixel does not run the fast OTA
@@ -246,9 +268,9 @@ xf2p FAST fb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 .ends rx_disc_acq
 
 * rx_disc: the four parts on the BD line, one DAC unit line PG and its small-current copy BN
-.subckt rx_disc Z HIT THR4 THR3 THR2 THR1 THR0 EN RANGE BD VDD VSS VDDD VSSD
+.subckt rx_disc Z HIT THR4 THR3 THR2 THR1 THR0 EN RANGE RCORE BD VDD VSS VDDD VSSD
 xdac zt zb THR4 THR3 THR2 THR1 THR0 pg bn BD VDD VSS rx_disc_dac
 xhold Z zb fast bn BD VDD VSS rx_disc_hold
-xcomp Z zt HIT enl acqb bn BD VDD VSS VDDD VSSD rx_disc_comp
-xacq EN RANGE enl acqb fast pg VDD VSS rx_disc_acq
+xcomp Z zt zb HIT enl acqb bn BD VDD VSS VDDD VSSD rx_disc_comp
+xacq EN RANGE RCORE enl acqb fast pg VDD VSS rx_disc_acq
 .ends rx_disc

@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from mamut_rx.measure import crossings, hit_errors, pulse_spans  # noqa: E402
+from mamut_rx.measure import acquisition, crossings, hit_errors, kickback, pulse_spans  # noqa: E402
 
 NS = 1e-9
 
@@ -74,3 +74,40 @@ def test_hit_errors_count_a_stray_edge_and_a_missed_pulse():
     assert hit_errors(time, z, hit, spans, [True] * 3, 2, 0.9)[0] == 2
     silent = np.zeros_like(hit)
     assert hit_errors(time, z, silent, spans, [True] * 3, 10, 0.9)[0] == 2
+
+
+# pulses every 100 ns from 100 ns on, EN rising at 200 ns, HIT edges 5 ns into each pulse that fires
+def acquisition_case(first_firing, extra_edges=(), skipped=()):
+    spans = [(100 * NS * k, 100 * NS * k + 30 * NS, 30e-6) for k in range(1, 30)]
+    edges = [start + 5 * NS for start, _, _ in spans if start >= first_firing and start not in skipped]
+    return spans, sorted(edges + list(extra_edges))
+
+
+def test_acquisition_counts_from_the_reference_to_the_first_edge():
+    spans, edges = acquisition_case(1.3e-6)
+    delay, wrong = acquisition(spans, edges, 200 * NS)
+    assert delay == pytest.approx(1.105e-6)
+    assert wrong == 0
+
+
+def test_acquisition_counts_an_early_edge_a_stray_edge_and_a_missed_pulse():
+    spans, edges = acquisition_case(200 * NS, extra_edges=[150 * NS])
+    assert acquisition(spans, edges, 200 * NS)[1] == 1
+    spans, edges = acquisition_case(1.3e-6, extra_edges=[1.77e-6])
+    assert acquisition(spans, edges, 200 * NS)[1] == 1
+    spans, edges = acquisition_case(1.3e-6, skipped=[spans[20][0]])
+    assert acquisition(spans, edges, 200 * NS)[1] == 1
+
+
+def test_acquisition_refuses_a_run_that_never_fires():
+    spans, _ = acquisition_case(1.3e-6)
+    with pytest.raises(ValueError, match="never fires"):
+        acquisition(spans, [], 200 * NS)
+
+
+def test_kickback_is_the_largest_move_against_the_quiet_run():
+    time = np.linspace(0, 400 * NS, 40001)
+    quiet = 1.0 + 0.05 * np.exp(-((time - 200 * NS) / (10 * NS)) ** 2)
+    kicked = quiet + 2e-3 + 1.5e-3 * np.exp(-((time - 230 * NS) / (1 * NS)) ** 2)
+    # the fixed 2 mV offset between the runs is not kickback
+    assert kickback(time, kicked, time, quiet, 190 * NS, 340 * NS) == pytest.approx(1.5e-3, rel=1e-3)
