@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 JOBS ?= 8
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES = rx_bias rx_input rx_mirror rx_range rx_follower
-DISC_PARTS = rx_disc_hold rx_disc_dac rx_disc_comp
+DISC_PARTS = rx_disc_dac rx_disc_hold rx_disc_comp rx_disc_acq
 BENCHES = ac noise loop follower train linearity idle channel pulse powerup
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -23,6 +23,7 @@ bench:
 plots:
 	$(PYTHON) scripts/plots.py
 	$(PYTHON_EXE) scripts/layout_plot.py build/layout/rx_core.gds doc/plots/layout_core.png --width 1100
+	$(PYTHON_EXE) scripts/layout_plot.py build/layout/rx_pixel.gds doc/plots/layout_pixel.png --width 1100
 
 # every cell from nothing, leaves first
 layout:

@@ -94,16 +94,15 @@ xczt VSS ZT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=
 xrzf Z zf VSS sky130_fd_pr__res_xhigh_po_0p35 l=17.5
 xczf VSS zf VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* slow OTA, always on, 0.48 uA tail, output mirrors 4:1
-* gm/4 over the 4 pF Miller capacitor puts the baseline corner near 70 kHz, inside the plan's 20 to 100 kHz
-* its offset lands straight on the threshold: a wide pair in weak inversion, and mirrors of L=20 in
-* strong inversion, each output device a quarter of its diode at the same current density
+* slow OTA, always on, 0.12 uA tail, 1:1 mirrors
+* gm over the 4 pF Miller capacitor puts the baseline corner near 70 kHz, inside the plan's 20 to 100 kHz
+* its offset lands straight on the threshold: a wide pair in weak inversion, and long, narrow mirrors
 * ZB on the A side, as M2 inverts
 xsa sa ZB st VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 xsb sb zf st VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-xst st BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16
-xsla sa sa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 nf=4 ad=1.16 as=1.74 pd=2.32 ps=6.32
-xslb sb sb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 nf=4 ad=1.16 as=1.74 pd=2.32 ps=6.32
+xst st BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsla sa sa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xslb sb sb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsoa CB sa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsob sm sb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsmd sm sm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,5 +1,4 @@
-# rx_disc_hold: baseline holder under its Miller MIM
-# pairs in one row along the VSS rail, loads and mirror above, ZB decoupling in the north-west corner
+# rx_disc_hold: pairs along the VSS rail, loads and mirrors above, ZB decoupling north-west, all under the Miller MIM
 
 set width 48.0
 set height 46.5
@@ -38,13 +37,6 @@ proc hold_wire {layer x1 y1 x2 y2 {wide 0.3}} {
     set half [expr {$wide / 2.0}]
     rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
         [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# li1 to metal1 contact
-proc hold_mcon {x y} {
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
 }
 
 # MOS placed by its box; returns the diffusion centre
@@ -288,7 +280,6 @@ set sa_x 24.45
 set sb_x 25.15
 set sm_x 25.85
 set gate_link 40.0
-set l_west 0
 for {set row 0} {$row < 4} {incr row} {
     lassign [hold_mos sload_$row sky130_fd_pr__pfet_01v8_lvt $load_x [expr {$load_y + $row * $load_pitch}] {*}$size(sload) guard 1] lx ly
     set load_c($row) $ly

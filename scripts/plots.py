@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Transimpedance and whole-channel plots for the README, from fresh schematic runs."""
+"""Transimpedance, whole-channel and pixel plots for the README, from fresh runs on the extracted layouts."""
 
 import subprocess
 import sys
@@ -22,6 +22,8 @@ from post import CHANNEL_STARTS  # noqa: E402
 CORNERS = ("tt", "ss_hot", "ff_cold")
 OUT = ROOT / "doc" / "plots"
 RUNS = ROOT / "build" / "signoff" / "mamut_rx.sim.ac+channel" / "spec"
+PIXEL_RUNS = ROOT / "build" / "signoff" / "mamut_rx_pixel.sim.hits" / "spec"
+CODES = (2, 10, 31)
 
 
 def run():
@@ -32,8 +34,8 @@ def run():
         print(f"note: {' '.join(command)} exited with {done.returncode}", file=sys.stderr)
 
 
-def load(bench, corner, name):
-    path = RUNS / bench / corner / name
+def load(bench, corner, name, runs=RUNS):
+    path = runs / bench / corner / name
     try:
         return read_raw(path)[0]
     except (OSError, RawFileError) as error:
@@ -81,11 +83,35 @@ def channel():
     figure.savefig(OUT / "channel.png")
 
 
+def pixel():
+    command = ["signoff", "sim", "signoff/mamut_rx_pixel.toml", "hits", "--corner", "tt", "-j", "3"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        print(f"note: {' '.join(command)} exited with {done.returncode}", file=sys.stderr)
+    figure, axes = plt.subplots(len(CODES), 1, figsize=(7, 5.4), dpi=110, sharex=True)
+    for axis, code in zip(axes, CODES):
+        plot = load("hits", f"tt_thr_{code}", "hits.raw", PIXEL_RUNS)
+        time = np.real(plot.scale) * 1e6
+        axis.plot(time, np.real(plot.vector("z")), lw=0.7, label="Z")
+        axis.set_ylabel("Z (V)", fontsize=8)
+        twin = axis.twinx()
+        twin.plot(time, np.real(plot.vector("hit")), lw=0.7, color="tab:red", label="HIT")
+        twin.set_ylabel("HIT (V)", fontsize=8)
+        axis.set_title(f"code {code}", fontsize=8)
+        axis.grid(True, alpha=0.3)
+    axes[-1].set_xlabel("time (us), RANGE falls at 1.5 us")
+    figure.suptitle("Pixel at tt: 40 uA pulses in the high range, 200 uA in the low range, extracted pixel",
+                    fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "pixel_hits.png")
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     run()
     transimpedance()
     channel()
+    pixel()
     return 0
 
 

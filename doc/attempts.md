@@ -28,3 +28,18 @@ At ff_hot the lvt mirror's VSG at 370 uA is only about 0.69 V, and it must hold 
 None closes the window, and each narrower split puts the cascode at rest into triode instead. The mirror input and output sit at the same VSD through the matched cascodes, so the copy holds in triode, and linearity_low is 0.12% at ff_hot in the CI run. The circuit is kept as built, since attempt 3 adds 50% to the cascode capacitance on X for 0.04 V.
 
 The cascodes later went from 480/1.5 to 320/1.5 to lighten X after extraction (doc/failures.md, train residual after extraction). `make size` now gives -0.174 V for the mirror input at ff_hot and 300 uA, 0.005 V at rest, and -0.004 V at ss_cold and 300 uA. The copy still holds, with linearity_low at 0.17% at worst on the extracted core.
+
+## Threshold offset under mismatch (rx_disc:spec:disc_offset)
+
+The offset is the trip level of rx_disc at Z on a slow ramp, against ZB and less the DAC's own step, in 30 fixed-seed mismatch samples (`signoff sim signoff/rx_disc.toml offset --corner tt --schematic`). The limit is a sigma of 2.5 mV. The delay row (at most 2 ns at 10 mV of overdrive at every corner) bounds how large and how slow the comparator's front end may get. The holder's own share is printed as holder_offset_mv.
+
+| Attempt | Change | Offset sigma | Holder's share | Delay at 10 mV |
+|---|---|---|---|---|
+| 0 | as first built: lvt diode loads with 1:2 mirrors, holder OTA 4:1 at L=8 | 5.11 mV | 4.04 mV | 1.50 ns (tt) |
+| 1 | holder mirrors 1:1 at L=20, 0.12 uA tail | 3.78 mV | 1.53 mV | 1.50 ns (tt) |
+| 2 | comparator loads and mirrors at twice W and L | 3.05 mV | 1.53 mV | 3.00 ns (tt) |
+| 3 | poly-loaded first stage (10 kOhm) with an NMOS second stage and lvt mirror at L=1 | 2.48 mV | 1.53 mV | 1.80 ns (tt), 2.87 ns (ss_cold) |
+| 4 | holder 4:1 at L=20 with a 0.48 uA tail, comparator as in attempt 1 | 3.70 mV | 1.43 mV | 1.50 ns (tt) |
+| 5 | three stages: 40/1 first pair and two poly-loaded stages before the mirror stage, holder pair 24/8 | 2.70 mV | 1.37 mV | 3.03 ns (tt), 3.90 ns (ss_cold) |
+
+A poly-loaded stage with a 20 kOhm load reached 2.21 mV but took 3.54 ns at tt. Every front end that meets the sigma misses the delay row at ss_cold, because the pair that matches well enough loads the preamp's output node with its own gate. Attempt 1 is kept, since attempt 4's holder needs a cell about 17 um wider for 0.1 mV. The holder's share stays near 1.4 mV even with a pair of 24/8, so most of it comes from its mirrors at 60 nA to 0.24 uA, where their gm over current is close to the pair's. What is left is an offset trim or an auto-zero during ACQ, which this pixel does not have. The row stands in signoff/pending with the kept circuit's figure.

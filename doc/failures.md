@@ -79,3 +79,21 @@ The core script loaded the leaves and wrote every cell back. The device cells ca
 
 ## Supplies shorted in the core
 The first core ran VDD and VSS straps both in metal4, and the VSS lines from the top row crossed the VDD strap. VDD moved to metal5. The first metal5 stacks then had no via4 at all, because a via4 area under 1.18 um is not cut, so three wells floated until the stacks were made wider.
+
+## Discriminator: ZB rang after every edge at Z
+The first holder buffered CB to ZB with a flipped voltage follower. ZB also carries R_t's lower end and its decoupling, so the follower's output pole sat below its loop's crossover. A 65 mV step at Z rang ZB by 8 mV at about 250 MHz through the pairs' gate capacitance, and a HIT edge kicked it by 12 mV (disc bench at tt, schematic). The holder is now a two-stage Miller loop. The OTA drives CB, and a common-source sink M2 at ZB takes the DAC's constant 29.8 uA, with 4 pF from CB to ZB as the dominant pole and 2 pF of gate from ZB to VSS. ZT has 3.5 pF of its own to VSS, and the holder's inputs see Z through a 3.5 MHz filter. The HIT-edge kick at ZB is now 1.0 to 1.5 mV over the corners (disc bench), and Z moves by 0.12 mV at tt in the pixel's kick bench.
+
+## Discriminator: hysteresis switch dumped charge on ZT
+The hysteresis current was switched onto ZT by HIT alone, so its sink node rested at VSS and each rising HIT shared about 7 fC with ZT. The current now always flows and is steered between ZB and ZT by the comparator's own state, so the switched node never moves by more than the threshold.
+
+## Discriminator: holder offset followed Z's level
+With a PMOS follower from CB to ZB, CB tracked Z, so the OTA's output sat anywhere from 0.3 to 0.9 V. Its mirrors then ran at unequal drain voltages, and the holder's offset went from +2 mV at Z = 0.8 V to -3.9 mV at 1.45 V, with the pair out of headroom above that (dc sweep of the disc fixture, tt). The common-source sink fixes CB near 0.7 V at every level of Z, the OTA's loads are lvt for headroom, and its mirrors are long. The systematic offset is now 0.16 to 0.5 mV over the corners and both ends of Z's range.
+
+## Discriminator: the fast OTA leaked into CB at ff_hot
+The holder's fast OTA had lvt loads, which sit at VDD with no current when FAST is low. At ff_hot they leaked tens of nA into CB, as much as the slow OTA's whole output, and ZB stood 32 mV above Z. At codes 2 and 10 the pixel then never fired (threshold bench at ff_hot, schematic). The fast OTA's PMOS devices are now regular-Vt, and the holder's offset at ff_hot is 0.5 mV.
+
+## Discriminator: a RANGE edge fired HIT at code 2
+The one-shot pulled TR down on a RANGE edge, but ACQ followed only once TR had fallen through the Schmitt trigger, a few ns later. The channel's range gate moved Z within 1 ns, so at code 2 one HIT fired at the RANGE edge (hits bench at tt, schematic). The edge pulse now also enters ACQ's gate directly, and the channel takes its range from rx_disc (RCORE), RANGE delayed by 5 ns, so HIT is held low before the string switches.
+
+## Discriminator: threshold high by 0.7 uA at code 10
+The first comparator tripped 1.1 mV late, because its output stage's mirrors ran at different drain voltages where the first inverter trips, and a pulse's edge lifted ZT through the pair's gate by about 2%. Code 10 needed 10.74 uA against a limit of 10.8 (threshold bench at tt, schematic). A first inverter with the wider NMOS trips where the mirrors match better, and ZT's decoupling went from 0.5 pF to 3.5 pF. Code 10 now fires at 10.46 uA.
