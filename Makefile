@@ -55,14 +55,22 @@ model:
 	signoff sim signoff/mamut_rx.toml model --corner $(CORNERS) -j 5
 	$(PYTHON) scripts/records.py --ports $(MODEL_RUNS) --out build/model
 
-# from the sign-off run's tables, the records and a supply-rejection run
-datasheet: $(CI_RUN)/spec/values.csv build/model/records.csv
+# from the sign-off runs' tables, the records, a supply-rejection run and the discriminator's delay and walk runs
+PIXEL_RUN = build/signoff/mamut_rx_pixel
+
+datasheet: $(CI_RUN)/spec/values.csv $(PIXEL_RUN)/spec/values.csv build/model/records.csv
 	signoff sim signoff/mamut_rx.toml psr --corner $(CORNERS) -j 5
+	signoff sim signoff/rx_disc.toml disc --corner $(CORNERS) -j 5
+	signoff sim signoff/mamut_rx_pixel.toml walk --corner $(CORNERS) -j 5
 	$(PYTHON) scripts/datasheet.py --ci $(CI_RUN) --records build/model/records.csv \
-		--psr build/signoff/mamut_rx.sim.psr --out doc/datasheet.md
+		--psr build/signoff/mamut_rx.sim.psr --pixel $(PIXEL_RUN) --disc build/signoff/rx_disc.sim.disc \
+		--walk build/signoff/mamut_rx_pixel.sim.walk --out doc/datasheet.md
 
 $(CI_RUN)/spec/values.csv:
 	signoff run signoff/mamut_rx.toml
+
+$(PIXEL_RUN)/spec/values.csv:
+	signoff run signoff/mamut_rx_pixel.toml
 
 build/model/records.csv:
 	$(MAKE) --no-print-directory model

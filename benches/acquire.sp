@@ -15,7 +15,7 @@ isens y 0 pulse(0 {3u*thr} 0.1u 0.5n 0.5n 30n 100n 26)
 .control
 set num_threads=1
 save z hit en @isens[current]
-tran 0.1n 2.75u 0 0.1n
+tran 0.1n 2.75u 0 0.25n
 let iin = @isens[current]
 set filetype=binary
 write acquire.raw v(z) v(hit) v(en) iin

@@ -27,7 +27,7 @@ isens y 0 pulse(0 30u 1.1u 0.5n 0.5n 30n 100n 25)
 .control
 set num_threads=1
 save z hit vdd @isens[current]
-tran 0.1n 3.6u 0 0.1n uic
+tran 0.1n 3.6u 0 0.25n uic
 let iin = @isens[current]
 set filetype=binary
 write acquire.raw v(z) v(hit) v(vdd) iin

@@ -23,7 +23,7 @@ isens y 0 pwl(0 0
 .control
 set num_threads=1
 save z hit range @isens[current]
-tran 0.05n 4.3u 0.15u 0.05n
+tran 0.1n 4.3u 0.15u 0.2n
 let iin = @isens[current]
 set filetype=binary
 write hits.raw v(z) v(hit) v(range) iin

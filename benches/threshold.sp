@@ -9,7 +9,7 @@ ven en_src 0 {vddd}
 ren en_src en 1k
 xdut vdd 0 vddd 0 y z hit range en thr4 thr3 thr2 thr1 thr0 vref vref ibias rx_pixel
 * 30 ns pulses, long enough for Z to settle, short against the holder
-isens y 0 pulse(0 1u 100n 0.5n 0.5n 30n 1)
+isens y 0 pulse(0 1u 30n 0.5n 0.5n 30n 1)
 .csparam code = {thr}
 .csparam half = {vddd/2}
 
@@ -23,8 +23,8 @@ let high = (1.3*code + 0.5)*1e-6
 let step = 0
 while step < 7
   let height = (low + high)/2
-  alter @isens[pulse] = [ 0 $&height 100n 0.5n 0.5n 30n 1 ]
-  tran 0.05n 180n 0 0.05n
+  alter @isens[pulse] = [ 0 $&height 30n 0.5n 0.5n 30n 1 ]
+  tran 0.1n 90n 0 0.1n
   meas tran hit_top max v(hit)
   if hit_top > half
     let high = height

@@ -30,7 +30,7 @@ let time_full = 0
 let slope_full = 0
 let time_small = 0
 let slope_small = 0
-tran 0.02n 160n 0 0.02n
+tran 0.02n 160n 0 0.05n
 meas tran z_base avg v(z) from=80n to=99n
 meas tran z_peak max v(z) from=100n to=130n
 meas tran t_hit when v(hit)=half rise=1
@@ -43,14 +43,14 @@ let slope_full = z_slope
 
 * full scale, 40 ns, for the plateau that gives the transimpedance
 alter @isens[pulse] = [ 0 60u 100n 0.5n 0.5n 39.5n 1 ]
-tran 0.02n 160n 0 0.02n
+tran 0.02n 160n 0 0.05n
 meas tran z_plateau avg v(z) from=135n to=139n
 let plateau = z_plateau
 
 * small pulse, sized to peak at twice the code-6 threshold (12 uA of the channel's own transimpedance)
 let height = 12u*(plateau - base)/(peak - base)
 alter @isens[pulse] = [ 0 $&height 100n 0.5n 0.5n 6.5n 1 ]
-tran 0.02n 160n 0 0.02n
+tran 0.02n 160n 0 0.05n
 meas tran t_hit when v(hit)=half rise=1
 let z_rate = deriv(v(z))
 meas tran z_slope find z_rate when v(hit)=half rise=1

@@ -68,15 +68,17 @@ xt4ap t4b THR4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xt4bn t4 t4b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xt4bp t4 t4b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* R_t, five units of the range string's own resistor, so R_t over the string is a ratio of like parts
-xrt1 ZT rt1 VSS sky130_fd_pr__res_high_po_5p73 l=16.37
-xrt2 rt1 rt2 VSS sky130_fd_pr__res_high_po_5p73 l=16.37
-xrt3 rt2 rt3 VSS sky130_fd_pr__res_high_po_5p73 l=16.37
-xrt4 rt3 rt4 VSS sky130_fd_pr__res_high_po_5p73 l=16.37
-xrt5 rt4 ZB VSS sky130_fd_pr__res_high_po_5p73 l=16.37
+* R_t, five units of the range string's own width, so R_t over the string is a ratio of like parts;
+* 2% shorter than the string's, which centres the step over the corners against the follower's gain,
+* the reference copies' end effects and the bias current that the 1 MOhm at IBIAS adds
+xrt1 ZT rt1 VSS sky130_fd_pr__res_high_po_5p73 l=16.04
+xrt2 rt1 rt2 VSS sky130_fd_pr__res_high_po_5p73 l=16.04
+xrt3 rt2 rt3 VSS sky130_fd_pr__res_high_po_5p73 l=16.04
+xrt4 rt3 rt4 VSS sky130_fd_pr__res_high_po_5p73 l=16.04
+xrt5 rt4 ZB VSS sky130_fd_pr__res_high_po_5p73 l=16.04
 * dummies at both ends of the row, shorted to the substrate
-xrtd1 VSS VSS VSS sky130_fd_pr__res_high_po_5p73 l=16.37
-xrtd2 VSS VSS VSS sky130_fd_pr__res_high_po_5p73 l=16.37
+xrtd1 VSS VSS VSS sky130_fd_pr__res_high_po_5p73 l=16.04
+xrtd2 VSS VSS VSS sky130_fd_pr__res_high_po_5p73 l=16.04
 
 * ZT to VSS, about 3.5 pF of gate: R_t's and the units' noise stop near 9 MHz, and the charge that
 * the comparator's gate returns on a pulse's edge moves ZT by about 1% of the edge
@@ -162,9 +164,10 @@ xhsb ZB c1 hsn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 xhi hsn BN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 nf=3 ad=0.58 as=0.58 pd=2.16 ps=2.16
 
 * gain to logic on VDDD: two inverters, a NAND3 with ACQB and ENL, the HIT driver
-* the first inverter is small, so CO carries little, and its NMOS is the wider one: its trip near
-* 0.7 V puts CO where the 1:2 mirrors' drain voltages match best, for the least systematic offset
-xg1n c1 co VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* the first inverter is small, so CO carries little, and its NMOS is three times the PMOS: the trip
+* near 0.55 V puts CO where the 1:2 mirrors' drain voltages match best, and the systematic offset
+* stays within -1.9 to +0.3 mV over the corners
+xg1n c1 co VSSD VSSD sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xg1p c1 co VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xg2n c2 c1 VSSD VSSD sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg2p c2 c1 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -17,7 +17,7 @@ set sink_w 1.0
 set sink_l 4.0
 set switch_w 0.5
 set logic_l 0.15
-array set logic_n {g1 0.7 g2 1.0 g3 1.5 g4 2.0}
+array set logic_n {g1 1.5 g2 1.0 g3 1.5 g4 2.0}
 array set logic_p {g1 0.5 g2 2.0 g3 1.0 g4 4.0}
 
 # floorplan

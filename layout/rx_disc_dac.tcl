@@ -3,7 +3,7 @@
 # sizes
 set unit_w 4
 set unit_l 2
-set rt_l 16.37
+set rt_l 16.04
 set cap_w 10
 set cap_l 20
 set ref_w 4.56

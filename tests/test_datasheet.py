@@ -87,9 +87,23 @@ def test_failing_record_is_listed():
 def test_missing_inputs_fail(tmp_path, capsys):
     out = tmp_path / "doc" / "datasheet.md"
     code = datasheet.main(["--ci", str(ROOT / "tests" / "cases"), "--records", str(tmp_path / "records.csv"),
-                           "--psr", str(tmp_path / "mamut_rx.sim.psr"), "--out", str(out)])
+                           "--psr", str(tmp_path / "mamut_rx.sim.psr"), "--pixel", str(tmp_path / "mamut_rx_pixel"),
+                           "--disc", str(tmp_path / "rx_disc.sim.disc"), "--walk", str(tmp_path / "walk"),
+                           "--out", str(out)])
     message = capsys.readouterr().err
     assert code == 1
     assert "records.csv (model records" in message
     assert "mamut_rx.sim.psr (supply-rejection run)" in message
+    assert "mamut_rx_pixel/spec/values.csv (pixel CI values)" in message
+    assert "tt_zdark_0.84/run.log (discriminator run)" in message
     assert not out.exists()
+
+
+def test_delay_against_overdrive_from_a_disc_log():
+    pairs = datasheet.read_delays(CASES / "datasheet_disc_run.log")
+    assert pairs == [(5.0, 2.0177), (10.0, 1.5044), (200.0, 0.80155)]
+
+
+def test_disc_log_without_delays_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no delay against overdrive"):
+        datasheet.read_delays(CASES / "datasheet_psr_run.log")
