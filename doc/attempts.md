@@ -43,3 +43,16 @@ The offset is the trip level of rx_disc at Z on a slow ramp, against ZB and less
 | 5 | three stages: 40/1 first pair and two poly-loaded stages before the mirror stage, holder pair 24/8 | 2.70 mV | 1.37 mV | 3.03 ns (tt), 3.90 ns (ss_cold) |
 
 A poly-loaded stage with a 20 kOhm load reached 2.21 mV but took 3.54 ns at tt. Every front end that meets the sigma misses the delay row at ss_cold, because the pair that matches well enough loads the preamp's output node with its own gate. Attempt 1 is kept, since attempt 4's holder needs a cell about 17 um wider for 0.1 mV. The holder's share stays near 1.4 mV even with a pair of 24/8, so most of it comes from its mirrors at 60 nA to 0.24 uA, where their gm over current is close to the pair's. What is left is an offset trim or an auto-zero during ACQ, which this pixel does not have. The row stands in signoff/pending with the kept circuit's figure.
+
+## Discriminator delay on the extracted cell (rx_disc:spec:disc_delay)
+
+The comparator kept in the offset attempts above gives 1.09 to 1.88 ns at 10 mV of overdrive on the schematic over the corners and both ends of Z's dark level, and 1.93 to 3.14 ns on the extracted rx_disc (`signoff run signoff/rx_disc.toml`). The attempts below edit the extracted netlist of the tt run at Z = 1.3 V and run the disc bench on it (2.34 ns as extracted).
+
+| Attempt | Change | Delay at 10 mV, tt | Power |
+|---|---|---|---|
+| 1 | every parasitic capacitance taken out | 1.37 ns | 0.33 mW |
+| 2 | output stage mirrors and sink at 1.5 times the width | 2.15 ns | 0.41 mW |
+| 3 | gate chain to HIT at twice the width | 2.27 ns | 0.33 mW |
+| 4 | whole comparator at twice the current, loads and mirrors at twice the width | 1.69 ns | 0.54 mW |
+
+Taking out the capacitance of single nets shows where the time goes: 0.6 ns from CO and CM, 0.4 ns from the gates between CO and HIT, 0.2 ns from the preamp's outputs. Attempt 4 still leaves ss_hot near 2.3 ns and the pixel at 7.1 mW. A faster front end, such as the poly-loaded stage of the offset attempts, is what is left, and it trades against the offset row. The row stands in signoff/pending.
