@@ -129,3 +129,43 @@ A later review read the plan for the drawn core, its sign-off and the model agai
      - The pulse bench prints overshoot against the pulse's nominal DC level and undershoot below the baseline, for each range, with no row.
      - CI run, pulse bench: low range at most 21.4% overshoot (ss_cold) and 9.2% undershoot (ff_cold), high range at most 12.1% (ss_hot) and 1.6% (ff_cold). At ss corners the resistors are 19% high, which counts as overshoot against the nominal level.
 
+
+Review of the discriminator plan
+--------------------------------
+
+The plan's section on the leading-edge discriminator was reviewed before rx_disc was drawn. Figures marked extracted come from ``signoff run signoff/mamut_rx_pixel.toml`` on the drawn rx_pixel (capacitance only) at the five locked corners, the same run that CI makes, or from ``signoff run signoff/rx_disc.toml`` on the drawn rx_disc alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Run and figure
+   * - D1
+     - The holder's slow OTA cannot sink the DAC current into its capacitor node, so ZB rises and HIT never fires.
+     - high
+     - ZB is driven by a common-source sink whose gate the holder's OTA sets through a 4 pF Miller capacitor, and every DAC unit flows into ZB whatever the code, so the sink's current is fixed. A first cut with a flipped voltage follower rang at ZB (doc/failures.md).
+     - Threshold rows at codes 2, 10 and 31, extracted, every corner: 1.699 to 2.249, 9.809 to 10.684 and 30.77 to 31.689 uA, all met. ZB moves by at most 0.005 mV from code 0 to code 31 (disc bench, extracted rx_disc, every corner).
+   * - D2
+     - A RANGE edge lifts Z for about 1.5 ns and fires a HIT at code 2.
+     - high
+     - The one-shot gives ACQ on either RANGE edge. The edge pulse also enters ACQ's gate directly, and the channel takes its range 5 ns after RANGE (RCORE), because ACQ through the timing capacitor came too late at first (doc/failures.md).
+     - hits row with RANGE switched in the run at codes 2, 10 and 31, extracted, every corner: no wrong HIT. The array row with its SPI range write belongs to the four-channel array, not built yet.
+   * - D3
+     - A full-scale pulse returns its current into the shared VREF and moves the neighbours' Z by about 11 mV.
+     - high
+     - rx_core brings out VRET for the string and the range gate beside VREF, which feeds only the input pair's gate; rx_channel joins them, and the pixel keeps both pins.
+     - Every locked row stays met on the extracted core with VREF and VRET apart (CI run). The crosstalk row belongs to the four-channel array, not built yet, and stands in signoff/pending (review_d3_crosstalk).
+   * - D4
+     - The threshold referred to the sensor is 3.4 to 4.9 % high, because Z carries only 0.953 to 0.967 of the string.
+     - medium
+     - I_lsb is a 24:25 mirror of like units (0.96 uA), and R_t is 2 % shorter than the string's units, which also takes in the 1 MOhm at IBIAS, whose current grows by 3.5 to 5 % with the supply. The hysteresis sits on the falling trip alone.
+     - Threshold rows as for D1, extracted, within half a step plus 3 % at every corner; the worst is code 10 at ff_hot, 10.684 uA against 10.8.
+   * - D5
+     - After power-up or an EN edge the holder takes 10 to 150 us to acquire, with HIT held high.
+     - medium
+     - The one-shot also fires on EN rising and at power-up, holds HIT low and runs the holder's fast OTA for about 1 us. The fast OTA's loads are regular-Vt, since lvt ones leaked into the holder's capacitor node at ff_hot (doc/failures.md).
+     - acquisition rows, extracted, every corner: first correct HIT 1.11 to 1.41 us after EN rises and 0.91 to 1.41 us after the supply ramp, with no HIT before it and every later pulse firing once.

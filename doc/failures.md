@@ -97,3 +97,6 @@ The one-shot pulled TR down on a RANGE edge, but ACQ followed only once TR had f
 
 ## Discriminator: threshold high by 0.7 uA at code 10
 The first comparator tripped 1.1 mV late, because its output stage's mirrors ran at different drain voltages where the first inverter trips, and a pulse's edge lifted ZT through the pair's gate by about 2%. Code 10 needed 10.74 uA against a limit of 10.8 (threshold bench at tt, schematic). A first inverter with the wider NMOS trips where the mirrors match better, and ZT's decoupling went from 0.5 pF to 3.5 pF. Code 10 now fires at 10.46 uA.
+
+## Discriminator: delay doubled after extraction
+On the schematic rx_disc reached HIT 1.09 to 1.88 ns after a 10 mV overdrive, inside the 2 ns limit. The drawn cell took 1.93 to 3.14 ns (`signoff run signoff/rx_disc.toml`). With every parasitic capacitance taken out of the extracted netlist the delay at tt fell from 2.34 to 1.37 ns, and taking out single nets put 0.6 ns on CO and CM, 0.4 ns on the gates to HIT and 0.2 ns on the preamp's outputs, each of them only 5 to 9 fF. The 1:2 mirror stage swings CO almost rail to rail on 40 uA, so every femtofarad there counts. Wider output devices or twice the current did not close the gap (doc/attempts.md), and the row stands open.
