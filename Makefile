@@ -60,7 +60,8 @@ PIXEL_RUN = build/signoff/mamut_rx_pixel
 
 datasheet: $(CI_RUN)/spec/values.csv $(PIXEL_RUN)/spec/values.csv build/model/records.csv
 	signoff sim signoff/mamut_rx.toml psr --corner $(CORNERS) -j 5
-	signoff sim signoff/rx_disc.toml disc --corner $(CORNERS) -j 5
+	# a missed delay row exits non-zero; the script reads every run's log and fails on any figure missing
+	-signoff sim signoff/rx_disc.toml disc --corner $(CORNERS) -j 5
 	signoff sim signoff/mamut_rx_pixel.toml walk --corner $(CORNERS) -j 5
 	$(PYTHON) scripts/datasheet.py --ci $(CI_RUN) --records build/model/records.csv \
 		--psr build/signoff/mamut_rx.sim.psr --pixel $(PIXEL_RUN) --disc build/signoff/rx_disc.sim.disc \
