@@ -196,7 +196,7 @@ make model    # port runs at every corner, then the walk and jitter records
 make datasheet
 ```
 
-`make tables` sweeps each device type for gm/ID, gm/gds and fT into build/tables. `make size` prints the device sizes, the headroom table at ss_cold and ff_hot, the noise shares at 10 MHz against the budget and the pole-set estimate, all on the schematic. `make bench` runs every row's bench at tt on the schematic, so it runs before anything is drawn. `make pex` writes the extracted netlists of the leaves, rx_disc and rx_pixel to build/extracted. `make ratio-rc` extracts rx_range once with wire resistance and prints its ratio at ss_hot and tt. `make crossings` runs each drawn cell's own rows at the crossings (rx_disc its disc bench) and rewrites doc/leaf_crossings.md. `make plots` redraws the plots. `make model` runs the model bench at the five corners and writes the walk and jitter records to build/model/records.csv with their plot. `make datasheet` runs the supply-rejection bench and writes doc/datasheet.md from the sign-off run in build/signoff/mamut_rx (it starts that run first if it is missing) and the records, and its discriminator section from the pixel's sign-off run, a delay run of the extracted rx_disc and a walk run of the extracted pixel at the five corners.
+`make tables` sweeps each device type for gm/ID, gm/gds and fT into build/tables. `make size` prints the device sizes, the headroom table at ss_cold and ff_hot, the noise shares at 10 MHz against the budget and the pole-set estimate, all on the schematic. `make bench` runs every row's bench at tt on the schematic, so it runs before anything is drawn. `make pex` writes the extracted netlists of the leaves, rx_disc and rx_pixel to build/extracted. `make ratio-rc` extracts rx_range once with wire resistance and prints its ratio at ss_hot and tt. `make crossings` runs each leaf's own rows at the crossings and rewrites doc/leaf_crossings.md. `make plots` redraws the plots. `make model` runs the model bench at the five corners and writes the walk and jitter records to build/model/records.csv with their plot. `make datasheet` runs the supply-rejection bench and writes doc/datasheet.md from the sign-off run in build/signoff/mamut_rx (it starts that run first if it is missing) and the records, and its discriminator section from the pixel's sign-off run, a delay run of the extracted rx_disc and a walk run of the extracted pixel at the five corners.
 
 The benches are plain ngspice decks that write raw files. benches/post.py turns them into the signed-off figures with the tested code in mamut_rx/measure.py (bandwidth, ratio, phase margin from Middlebrook's two injections, train residual, pulse charge, ringing and settling time), and it refuses a run whose output had not settled before the first pulse.
 
