@@ -160,6 +160,23 @@ proc ports_of {cell} {
     return $result
 }
 
+# centre x of one port's rectangle
+proc pin_x {ports name} {
+    lassign [pin_box $ports $name] x1 y1 x2 y2
+    return [expr {($x1 + $x2) / 2.0}]
+}
+
+# straight wires between two points on one axis, width drawn past both ends
+proc hwire {layer y x1 x2 {width 0.5}} {
+    rect $layer [expr {min($x1, $x2) - $width / 2.0}] [expr {$y - $width / 2.0}] \
+        [expr {max($x1, $x2) + $width / 2.0}] [expr {$y + $width / 2.0}]
+}
+
+proc vwire {layer x y1 y2 {width 0.5}} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2) - $width / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {max($y1, $y2) + $width / 2.0}]
+}
+
 # a cell placed with its lower-left corner at x y; its ports come back shifted into the parent
 proc place {cell name x y} {
     box 0 0 0 0

@@ -1,24 +1,9 @@
 # rx_core: rx_input and rx_bias on the bottom row, rx_mirror and rx_range on the top row,
 # rx_follower stacked over rx_range so its X lands on the string's top end
 
-proc pin_x {ports name} {
-    lassign [pin_box $ports $name] x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2.0}]
-}
-
 proc size_of {ports} {
     lassign [pin_box $ports VDD] x1 y1 x2 y2
     return [list $x2 $y2]
-}
-
-proc hwire {layer y x1 x2 {width 0.5}} {
-    rect $layer [expr {min($x1, $x2) - $width / 2.0}] [expr {$y - $width / 2.0}] \
-        [expr {max($x1, $x2) + $width / 2.0}] [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer x y1 y2 {width 0.5}} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2) - $width / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {max($y1, $y2) + $width / 2.0}]
 }
 
 # a leaf's metal2 pin carried in metal2 at its own width to a metal3 track at y

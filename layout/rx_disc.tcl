@@ -8,27 +8,13 @@ set track_pitch 0.85
 set strap_vdd {84.7 85.7}
 set strap_vss {86.25 87.25}
 set width 87.5
+set wire 0.4
 
 # each net's channel track, bottom up
 set track_order {BD ZB Z PG BN EN RANGE ENL ACQB}
 
-proc disc_hwire {layer y x1 x2 {width 0.4}} {
-    rect $layer [expr {min($x1, $x2) - $width / 2.0}] [expr {$y - $width / 2.0}] \
-        [expr {max($x1, $x2) + $width / 2.0}] [expr {$y + $width / 2.0}]
-}
-
-proc disc_vwire {layer x y1 y2 {width 0.4}} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2) - $width / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {max($y1, $y2) + $width / 2.0}]
-}
-
 proc disc_via2 {x y} {
     stack metal2 metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-proc disc_pin_x {ports name} {
-    lassign [pin_box $ports $name] x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2.0}]
 }
 
 proc disc_pin_y {ports name} {
@@ -36,11 +22,22 @@ proc disc_pin_y {ports name} {
     return [expr {($y1 + $y2) / 2.0}]
 }
 
+# a net's riser from y down to the channel's top in metal3, then in metal2 across the tracks above its own
+proc disc_descend {net x y} {
+    global top_y track wire
+    vwire metal3 $x $y [expr {$top_y - 0.6}] $wire
+    disc_via2 $x [expr {$top_y - 0.6}]
+    vwire metal2 $x [expr {$top_y - 0.6}] $track($net) $wire
+    disc_via2 $x $track($net)
+    disc_reach $net $x
+}
+
 # a pin on a row edge carried in metal2 to its track, and onto the track in metal3
 proc disc_drop {ports name y} {
+    global wire
     lassign [pin_box $ports $name] x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2.0}]
-    disc_vwire metal2 $x [expr {($y1 + $y2) / 2.0}] $y
+    vwire metal2 $x [expr {($y1 + $y2) / 2.0}] $y $wire
     disc_via2 $x $y
     return $x
 }
@@ -80,41 +77,29 @@ foreach {ports nets} [list $comp {BD BN ACQB ENL} $dac {PG BN BD} $hold {Z ZB BN
 set z_x 0.3
 set z_y [disc_pin_y $comp Z]
 disc_via2 $z_x $z_y
-disc_vwire metal3 $z_x $z_y [expr {$top_y - 0.6}]
-disc_via2 $z_x [expr {$top_y - 0.6}]
-disc_vwire metal2 $z_x [expr {$top_y - 0.6}] $track(Z)
-disc_via2 $z_x $track(Z)
-disc_reach Z $z_x
+disc_descend Z $z_x $z_y
 
 # ZT and ZB between the comparator and the DAC, in the gap between them
 set gap_x [expr {$comp_width + $row_gap / 2.0}]
 set zt_comp [disc_pin_y $comp ZT]
 set zt_dac [disc_pin_y $dac ZT]
-disc_hwire metal2 $zt_comp [expr {$comp_width - 0.5}] $gap_x
-disc_vwire metal2 $gap_x $zt_comp $zt_dac
-disc_hwire metal2 $zt_dac $gap_x [expr {$dac_x + 0.5}]
+hwire metal2 $zt_comp [expr {$comp_width - 0.5}] $gap_x $wire
+vwire metal2 $gap_x $zt_comp $zt_dac $wire
+hwire metal2 $zt_dac $gap_x [expr {$dac_x + 0.5}] $wire
 set zb_comp [disc_pin_y $comp ZB]
 set zb_dac [disc_pin_y $dac ZB]
-disc_hwire metal2 $zb_comp [expr {$comp_width - 0.5}] $gap_x
+hwire metal2 $zb_comp [expr {$comp_width - 0.5}] $gap_x $wire
 disc_via2 $gap_x $zb_comp
-disc_hwire metal2 $zb_dac $gap_x [expr {$dac_x + 0.5}]
+hwire metal2 $zb_dac $gap_x [expr {$dac_x + 0.5}] $wire
 disc_via2 $gap_x $zb_dac
-disc_vwire metal3 $gap_x $zb_dac [expr {$top_y - 0.6}]
-disc_via2 $gap_x [expr {$top_y - 0.6}]
-disc_vwire metal2 $gap_x [expr {$top_y - 0.6}] $track(ZB)
-disc_via2 $gap_x $track(ZB)
-disc_reach ZB $gap_x
+disc_descend ZB $gap_x $zb_dac
 
 # EN and RANGE from the north edge, over the comparator in metal3 where it has none
 set in_x(EN) 12.0
 set in_x(RANGE) 13.4
 foreach net {EN RANGE} {
     set x $in_x($net)
-    disc_vwire metal3 $x [expr {$height - 0.3}] [expr {$top_y - 0.6}]
-    disc_via2 $x [expr {$top_y - 0.6}]
-    disc_vwire metal2 $x [expr {$top_y - 0.6}] $track($net)
-    disc_via2 $x $track($net)
-    disc_reach $net $x
+    disc_descend $net $x [expr {$height - 0.3}]
     pin $net metal3 [expr {$x - 0.2}] [expr {$height - 1.0}] [expr {$x + 0.2}] $height
 }
 
@@ -122,17 +107,17 @@ foreach net {EN RANGE} {
 set gap_low [expr {$acq_width + $row_gap / 2.0}]
 set fast_acq [disc_pin_y $acq FAST]
 set fast_hold [disc_pin_y $hold FAST]
-disc_hwire metal2 $fast_acq [expr {$acq_width - 0.5}] $gap_low
-disc_vwire metal2 $gap_low $fast_acq $fast_hold
-disc_hwire metal2 $fast_hold $gap_low [expr {$hold_x + 0.5}]
+hwire metal2 $fast_acq [expr {$acq_width - 0.5}] $gap_low $wire
+vwire metal2 $gap_low $fast_acq $fast_hold $wire
+hwire metal2 $fast_hold $gap_low [expr {$hold_x + 0.5}] $wire
 # metal3 can't pass here, as both MIM plates come within 1.34 um, so BD dips under FAST in metal1
 set under [expr {$fast_acq - 0.9}]
 set over [expr {$fast_acq + 0.9}]
-disc_vwire metal2 $gap_low 0.3 $under
+vwire metal2 $gap_low 0.3 $under $wire
 via via1 [expr {$gap_low - 0.13}] [expr {$under - 0.2}] [expr {$gap_low + 0.13}] [expr {$under + 0.2}]
-disc_vwire metal1 $gap_low $under $over
+vwire metal1 $gap_low $under $over $wire
 via via1 [expr {$gap_low - 0.13}] [expr {$over - 0.2}] [expr {$gap_low + 0.13}] [expr {$over + 0.2}]
-disc_vwire metal2 $gap_low $over $track(BD)
+vwire metal2 $gap_low $over $track(BD) $wire
 disc_via2 $gap_low $track(BD)
 disc_reach BD $gap_low
 pin BD metal2 [expr {$gap_low - 0.2}] 0.0 [expr {$gap_low + 0.2}] 1.0
@@ -140,7 +125,7 @@ pin BD metal2 [expr {$gap_low - 0.2}] 0.0 [expr {$gap_low + 0.2}] 1.0
 # the tracks themselves
 foreach net $track_order {
     set xs [lsort -real $span($net)]
-    disc_hwire metal3 $track($net) [lindex $xs 0] [lindex $xs end] 0.52
+    hwire metal3 $track($net) [lindex $xs 0] [lindex $xs end] 0.52
 }
 
 # RCORE out at the west edge
@@ -153,9 +138,9 @@ pin Z metal2 $x1 $y1 $x2 $y2
 
 # north edge: HIT and the logic supply from the comparator, the code from the DAC
 foreach net {HIT VDDD VSSD} {
-    set x [disc_pin_x $comp $net]
+    set x [pin_x $comp $net]
     lassign [pin_box $comp $net] x1 y1 x2 y2
-    disc_vwire metal2 $x $y2 $height
+    vwire metal2 $x $y2 $height $wire
     pin $net metal2 $x1 [expr {$height - 1.0}] $x2 $height
 }
 foreach bit {4 3 2 1 0} {
