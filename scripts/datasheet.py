@@ -251,6 +251,8 @@ def read_delays(path):
         if not match:
             continue
         if match[1] == "overdrive_mv":
+            if overdrive is not None:
+                raise DatasheetError(f"{path}: no delay for an overdrive of {overdrive:g} mV")
             # the bench echoes its loop value as written, 5m for 5 mV
             text = match[2]
             try:
@@ -266,6 +268,8 @@ def read_delays(path):
                 raise DatasheetError(f"{path}: delay {match[2]!r} is not a number") from None
             pairs.append((overdrive, delay))
             overdrive = None
+    if overdrive is not None:
+        raise DatasheetError(f"{path}: no delay for an overdrive of {overdrive:g} mV")
     if not pairs:
         raise DatasheetError(f"{path}: no delay against overdrive")
     return pairs

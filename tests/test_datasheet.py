@@ -104,6 +104,13 @@ def test_delay_against_overdrive_from_a_disc_log():
     assert pairs == [(5.0, 2.0177), (10.0, 1.5044), (200.0, 0.80155)]
 
 
+def test_disc_log_with_a_blank_delay_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("overdrive_mv = 5m\ndelay_ns = \noverdrive_mv = 10m\ndelay_ns = 1.5\n")
+    with pytest.raises(datasheet.DatasheetError, match="no delay for an overdrive of 5 mV"):
+        datasheet.read_delays(log)
+
+
 def test_disc_log_without_delays_fails():
     with pytest.raises(datasheet.DatasheetError, match="no delay against overdrive"):
         datasheet.read_delays(CASES / "datasheet_psr_run.log")
