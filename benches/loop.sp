@@ -32,6 +32,9 @@ let ti_full = ac4.i(vprobe)/(1 - ac4.i(vprobe))
 let t_idle = (tv_idle*ti_idle - 1)/(tv_idle + ti_idle + 2)
 let dc_gain = abs(t_idle[0])
 echo "loop_gain_dc = $&dc_gain"
+let t_full = (tv_full*ti_full - 1)/(tv_full + ti_full + 2)
+let full_gain = abs(t_full[0])
+echo "loop_gain_full_dc = $&full_gain"
 set filetype=binary
 write loop.raw tv_idle ti_idle tv_full ti_full
 .endc

@@ -12,7 +12,6 @@ vrefc vrefc_src 0 0.6
 rrefc vrefc_src vrefc 1
 crefc vrefc 0 100n
 ibiasc vdd ibiasc 20u
-rbiasc vdd ibiasc 1meg
 vrangec rangec_src 0 {vdd}
 rrangec rangec_src rangec 1k
 xch vdd 0 yc zc rangec vrefc ibiasc rx_channel
@@ -25,7 +24,6 @@ vrefp vrefp_src 0 0.6
 rrefp vrefp_src vrefp 1
 crefp vrefp 0 100n
 ibiasp vdd ibiasp 20u
-rbiasp vdd ibiasp 1meg
 vrangep rangep_src 0 {vdd}
 rrangep rangep_src rangep 1k
 xp vdd 0 yp zp rangep vrefp vrefp ibiasp aop aop fap fap xp xsp bdp rx_core

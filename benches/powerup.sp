@@ -7,7 +7,6 @@ vref vref_src 0 0.6
 rref vref_src vref 1
 cref vref 0 100n
 ibias vdd ibias 20u
-rbias vdd ibias 1meg
 csens y 0 {csens}
 cz z 0 0.5p
 vrange range_src 0 pwl(0 0 1u {vdd})

@@ -1,7 +1,6 @@
 rx_bias line currents into replicas of their loads
 vdd vdd 0 {vdd}
 ibias vdd ibias 20u
-rbias vdd ibias 1meg
 xdut ibias pt ns nc pc pf nf vdd 0 rx_bias
 
 * tail, 3.0 mA

@@ -2,7 +2,6 @@ mamut-rx follower alone, gain into the comparator input
 .include circuits/rx_bias.sp
 vdd vdd 0 {vdd}
 ibias vdd ibias 20u
-rbias vdd ibias 1meg
 xbias ibias pt ns nc pc pf nf vdd 0 rx_bias
 vx x_src 0 dc 0.75 ac 1
 rx x_src x 50

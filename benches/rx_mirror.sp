@@ -3,7 +3,6 @@ rx_mirror current gain, M to X at 1 MHz
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 20u
-rbias vdd ibias 1meg
 xbias ibias pt ns nc pc pf nf vdd 0 rx_bias
 
 * the shunt device draws 70 uA and the test current out of M

@@ -26,7 +26,7 @@ xnc_rep NC NC ncs VSS sky130_fd_pr__nfet_01v8 w=22.8 l=1 nf=2 ad=3.31 as=6.61 pd
 xrnc ncs VSS VSS sky130_fd_pr__res_high_po_0p35 l=17.2
 
 * mirror cascode follower sink line, filtered
-* a second copy of the sink line, so the 35 uA follower sink tracks the 70 uA sinks
+* a second copy of the sink line, so the 70 uA cascode follower sink tracks the Y and X sinks
 xrpc IBIAS PC VSS sky130_fd_pr__res_high_po_0p35 l=110
 xcpc VSS PC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 

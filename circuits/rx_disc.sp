@@ -69,16 +69,16 @@ xt4bn t4 t4b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 xt4bp t4 t4b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * R_t, five units of the range string's own width, so R_t over the string is a ratio of like parts;
-* 2% shorter than the string's, which centres the step over the corners against the follower's gain,
-* the reference copies' end effects and the bias current that the 1 MOhm at IBIAS adds
-xrt1 ZT rt1 VSS sky130_fd_pr__res_high_po_5p73 l=16.04
-xrt2 rt1 rt2 VSS sky130_fd_pr__res_high_po_5p73 l=16.04
-xrt3 rt2 rt3 VSS sky130_fd_pr__res_high_po_5p73 l=16.04
-xrt4 rt3 rt4 VSS sky130_fd_pr__res_high_po_5p73 l=16.04
-xrt5 rt4 ZB VSS sky130_fd_pr__res_high_po_5p73 l=16.04
+* 0.7% longer than the string's, which centres the step over the corners against the follower's gain
+* and the reference copies' end effects
+xrt1 ZT rt1 VSS sky130_fd_pr__res_high_po_5p73 l=16.49
+xrt2 rt1 rt2 VSS sky130_fd_pr__res_high_po_5p73 l=16.49
+xrt3 rt2 rt3 VSS sky130_fd_pr__res_high_po_5p73 l=16.49
+xrt4 rt3 rt4 VSS sky130_fd_pr__res_high_po_5p73 l=16.49
+xrt5 rt4 ZB VSS sky130_fd_pr__res_high_po_5p73 l=16.49
 * dummies at both ends of the row, shorted to the substrate
-xrtd1 VSS VSS VSS sky130_fd_pr__res_high_po_5p73 l=16.04
-xrtd2 VSS VSS VSS sky130_fd_pr__res_high_po_5p73 l=16.04
+xrtd1 VSS VSS VSS sky130_fd_pr__res_high_po_5p73 l=16.49
+xrtd2 VSS VSS VSS sky130_fd_pr__res_high_po_5p73 l=16.49
 
 * ZT to VSS, about 3.5 pF of gate: R_t's and the units' noise stop near 9 MHz, and the charge that
 * the comparator's gate returns on a pulse's edge moves ZT by about 1% of the edge

@@ -18,9 +18,12 @@ xcas_out X pcas mout VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=1.5 nf=32 ad=46.4 a
 * a fixed cascode gate starved the mirror at 370 uA, where the cascode VSG grows by 0.17 V
 * following M lets the mirror VSD grow with its VSG, so M keeps its headroom at full scale
 * the follower VGS, near 0.2 V, splits the 0.4 V mirror VSG of ff_hot between mirror and cascode
-xcas_follow VDD M pcas VSS sky130_fd_pr__nfet_03v3_nvt w=12 l=0.7 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.2
-xcas_sink pcas PC pcss VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
-xcas_deg pcss VSS VSS sky130_fd_pr__res_high_po_1p41 l=21.2
+* only the sink pulls pcas down, across both cascodes' gates; at 35 uA pcas lagged M through a
+* full-scale low-range pulse and the mirror fell deep into triode (train residual 33 % at ff, 1.7 V, 125 C)
+* 70 uA, a copy of the Y and X sinks, with the follower at twice the width keeps the same level shift
+xcas_follow VDD M pcas VSS sky130_fd_pr__nfet_03v3_nvt w=24 l=0.7 nf=4 ad=3.48 as=5.22 pd=1.16 ps=15.1
+xcas_sink pcas PC pcss VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.7
+xcas_deg pcss VSS VSS sky130_fd_pr__res_high_po_1p41 l=10.6
 
 * Y and X sinks, 70 uA each, one gate line
 * 2.7 kOhm under each sink sets its noise near that of the resistor, 2.8 pA/rtHz at 125 C

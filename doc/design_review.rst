@@ -97,17 +97,17 @@ A later review read the plan for the drawn core, its sign-off and the model agai
      - The drawn AO adds 70 to 90 fF, and the thinnest loop case (ff_cold with high resistors, 10 pF, 57.4 degrees) was never run on the extracted core.
      - high
      - Before drawing, a 3.0 mA tail, 40 Ohm of shunt degeneration and a new trim. The run showed that the thin case is at full scale, where extra AO load raises the margin, and that slow, cold transistors at 1.9 V with high resistors sit lower. The crossings configuration now runs on the extracted core.
-     - Crossings run on the schematic before drawing: 64.7 degrees at ff_cold with high resistors and 10 pF, 60.0 at ss_cold at 1.9 V. Extracted: 60.0 and 57.3 there (AO carries 95 fF of wiring), and loop_pm at least 63.5 at the locked corners.
+     - Crossings run on the schematic before drawing: 64.7 degrees at ff_cold with high resistors and 10 pF, 60.0 at ss_cold at 1.9 V. Extracted: 60.8 and 56.9 there (AO carries 95 fF of wiring), and loop_pm at least 64.4 at the locked corners.
    * - L2
      - A fault that patches only the follower netlist no longer reaches the simulation once the extracted core is signed off.
      - high
      - follower_well_on_vdd patches the netlist and layout/rx_follower.tcl together, with ``make layout`` as its build step. The layout fault is the mirror's cascode units drawn drain-out, which LVS cannot see, aimed at the train bench, which reads Z alone.
-     - CI run, faults check 3 of 3: the follower well caught by the pulse row, the cascodes by the train residual (16.9% at ss_hot against 8.7%), and the model-moving fault (the load mirror's degeneration shorted, which raises the Y-port voltage noise) by the noise row (10.48 pA/rtHz at ff_hot against 8.66). A single model-bench run of the patched copy at ff_hot gives a Y-port voltage noise of 3.74 nV/rtHz at 10 MHz against 2.54, and the model then reads 10.38 pA/rtHz.
+     - CI run, faults check 3 of 3: the follower well caught by the pulse row, the cascodes by the train residual (15.8% at ss_hot against 8.5%), and the model-moving fault (the load mirror's degeneration shorted, which raises the Y-port voltage noise) by the noise row (10.52 pA/rtHz at ff_hot against 8.69). A single model-bench run of the patched copy at ff_hot gives a Y-port voltage noise of 3.74 nV/rtHz at 10 MHz against 2.54, and the model then reads 10.38 pA/rtHz.
    * - L3
      - The model's X-port runs cannot separate the conveyor from the string while the string is tied to X inside rx_core.
      - high
      - rx_core brings out X and the string's top end XS as two ports, joined in rx_channel. The ac bench probes X as xdut.x.
-     - rx_core and rx_channel pass LVS with the split ports (CI run). The model bench in the CI run holds XS at VREF and off X, takes the string from its own run and adds it back once: r_x 1.0 MOhm, C_x 306 fF and the string 6.01 kOhm at ss_hot, with the model's transimpedance at 1 MHz 5.764 kOhm against the channel's 5.767 and its noise 8.21 against 8.26 pA/rtHz. The model's high-range bandwidth is 45.7 MHz there against the ac bench's 54.5, because a single pole stands in for the current gain.
+     - rx_core and rx_channel pass LVS with the split ports (CI run). The model bench in the CI run holds XS at VREF and off X, takes the string from its own run and adds it back once: r_x 1.13 MOhm, C_x 288 fF and the string 6.01 kOhm at ss_hot, with the model's transimpedance at 1 MHz 5.769 kOhm against the channel's 5.772 and its noise 8.21 against 8.27 pA/rtHz. The model's high-range bandwidth is 46.5 MHz there against the ac bench's 53.4, because a single pole stands in for the current gain.
    * - L4
      - The drawn core is not the product, and its loops close only as ideal nodes.
      - medium
@@ -127,7 +127,12 @@ A later review read the plan for the drawn core, its sign-off and the model agai
      - Low-range ringing was not measured.
      - low
      - The pulse bench prints overshoot against the pulse's nominal DC level and undershoot below the baseline, for each range, with no row.
-     - CI run, pulse bench: low range at most 21.4% overshoot (ss_cold) and 9.2% undershoot (ff_cold), high range at most 12.1% (ss_hot) and 1.6% (ff_cold). At ss corners the resistors are 19% high, which counts as overshoot against the nominal level.
+     - CI run, pulse bench: low range at most 33.3% overshoot (ss_cold) and 5.5% undershoot (tt), high range at most 12.4% (ss_hot) and 0.5% (ff_cold). At ss corners the resistors are 19% high, which counts as overshoot against the nominal level. Against the channel's own 1.08 kOhm at ss_cold the low range peaks 24% high.
+   * - L8
+     - Full-scale low-range train at ff, 1.7 V, 125 C: 33 % residual, hidden by 80 % pulses and 1 MOhm at IBIAS.
+     - high
+     - Cascode-gate follower and sink doubled, benches drive exactly 20 uA.
+     - Crossings run: 8.9 % at ff_hot_lowv.
 
 
 Review of the discriminator plan
@@ -162,8 +167,8 @@ The plan's section on the leading-edge discriminator was reviewed before rx_disc
    * - D4
      - The threshold referred to the sensor is 3.4 to 4.9 % high, because Z carries only 0.953 to 0.967 of the string.
      - medium
-     - I_lsb is a 24:25 mirror of like units (0.96 uA), and R_t is 2 % shorter than the string's units, which also takes in the 1 MOhm at IBIAS, whose current grows by 3.5 to 5 % with the supply. The hysteresis sits on the falling trip alone.
-     - Threshold rows as for D1, extracted, within half a step plus 3 % at every corner; the worst is code 10 at ff_hot, 10.684 uA against 10.8.
+     - I_lsb is a 24:25 mirror of like units (0.96 uA), and R_t is 0.7 % longer than the string's units. The hysteresis sits on the falling trip alone.
+     - Threshold rows as for D1, extracted, within half a step plus 3 % at every corner; the worst is code 10 at ff_hot, 10.629 uA against 10.8.
    * - D5
      - After power-up or an EN edge the holder takes 10 to 150 us to acquire, with HIT held high.
      - medium

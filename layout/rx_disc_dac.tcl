@@ -3,7 +3,7 @@
 # sizes
 set unit_w 4
 set unit_l 2
-set rt_l 16.04
+set rt_l 16.49
 set cap_w 10
 set cap_l 20
 set ref_w 4.56
@@ -153,10 +153,10 @@ dac_at rt 0 $cap_top
 set rt_x $rt_cx
 set rt_y [expr {$cap_top + $rt_cy}]
 set rt_top [expr {$cap_top + $rt_ht}]
-set pad_top_y1 [expr {$rt_y + 8.16}]
-set pad_top_y2 [expr {$rt_y + 10.205}]
-set pad_bot_y1 [expr {$rt_y - 10.205}]
-set pad_bot_y2 [expr {$rt_y - 8.16}]
+set pad_top_y1 [expr {$rt_y + $rt_l / 2 + 0.14}]
+set pad_top_y2 [expr {$rt_y + $rt_l / 2 + 2.185}]
+set pad_bot_y1 [expr {$rt_y - $rt_l / 2 - 2.185}]
+set pad_bot_y2 [expr {$rt_y - $rt_l / 2 - 0.14}]
 
 proc rt_pad {k} {
     global rt_x rt_pitch

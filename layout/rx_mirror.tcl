@@ -393,36 +393,55 @@ rect mcon [expr {$tap_x - 0.085}] 1.0 [expr {$tap_x + 0.085}] [expr {$csc_y + 9.
 rect metal1 [expr {$tap_x - 0.2}] 0 [expr {$tap_x + 0.2}] [expr {$csc_y + 10.0}]
 
 # cascode gate follower, its sink and degeneration
-set cas_sink_x $follow_x
-place_centred cas_sink $nfet $cas_sink_x $sink_y w 10 l 1 nf 2 guard 0 topc 0
-rect metal1 [expr {$cas_sink_x - 1.125}] [expr {$sink_y - 5.39}] [expr {$cas_sink_x + 1.125}] [expr {$sink_y - 5.16}]
-via1_at $cas_sink_x 2.9
-rect metal1 [expr {$cas_sink_x - 0.13}] 2.72 [expr {$cas_sink_x + 0.13}] [expr {$sink_y - 5.16}]
-rect metal2 [expr {$cas_sink_x - 0.25}] 0 [expr {$cas_sink_x + 0.25}] 3.03
-place_turned cas_deg sky130_fd_pr__res_high_po_1p41 20.68 3.5 l 21.2 guard 0
-rect metal1 31.3 1.9 33.3 3.0
-via1_at 9.0 3.76
-via1_at [expr {$cas_sink_x - 1.29}] 3.76
-via1_at [expr {$cas_sink_x + 1.29}] 3.76
-rect metal2 [expr {$cas_sink_x - 1.47}] 3.6 9.18 3.92
-rect metal1 [expr {$cas_sink_x - 0.15}] [expr {$sink_y + 4.9}] [expr {$cas_sink_x + 0.15}] [expr {$follow_y - 2.9}]
+# the sink sits one stripe east of the follower, so its west drain rises straight into the
+# follower's middle stripe and PC keeps its place under the gate bar
+set cas_sink_x [expr {$follow_x + 1.29}]
+place_centred cas_sink $nfet $cas_sink_x $sink_y w 10 l 1 nf 4 guard 0 topc 0
+rect metal1 [expr {$cas_sink_x - 2.415}] [expr {$sink_y - 5.39}] [expr {$cas_sink_x + 2.415}] [expr {$sink_y - 5.16}]
+via1_at $follow_x 2.9
+rect metal1 [expr {$follow_x - 0.13}] 2.72 [expr {$follow_x + 0.13}] [expr {$sink_y - 5.16}]
+rect metal2 [expr {$follow_x - 0.25}] 0 [expr {$follow_x + 0.25}] 3.03
 
-place_centred cas_follow sky130_fd_pr__nfet_03v3_nvt $follow_x $follow_y w 6 l 0.7 nf 2 guard 0 viagate 0
+# sources on the outer and middle stripes, to the resistor's west head
+set deg_west 11.5
+place_turned cas_deg sky130_fd_pr__res_high_po_1p41 [expr {$deg_west + 6.38}] 3.5 l 10.6 guard 0
+rect metal1 [expr {$deg_west + 11.7}] 1.9 [expr {$deg_west + 13.7}] 3.0
+via1_at $deg_west 3.76
+foreach offset {-2.58 0 2.58} {
+    via1_at [expr {$cas_sink_x + $offset}] 3.76
+}
+rect metal2 [expr {$cas_sink_x - 2.76}] 3.6 [expr {$deg_west + 0.18}] 3.92
+
+# drains joined on metal2, the west one up to the follower
+foreach offset {-1.29 1.29} {
+    via1_at [expr {$cas_sink_x + $offset}] 12.5
+}
+rect metal2 [expr {$cas_sink_x - 1.47}] 12.34 [expr {$cas_sink_x + 1.47}] 12.66
+rect metal1 [expr {$follow_x - 0.15}] [expr {$sink_y + 4.9}] [expr {$follow_x + 0.15}] [expr {$follow_y - 2.9}]
+
+# follower stripes: VDD on the second and fourth, pcas on the rest
+place_centred cas_follow sky130_fd_pr__nfet_03v3_nvt $follow_x $follow_y w 6 l 0.7 nf 4 guard 0 viagate 0
 set follow_west [expr {$follow_x - 0.99}]
 set follow_east [expr {$follow_x + 0.99}]
 rect metal1 [expr {$follow_west - 0.2}] [expr {$follow_y + 2.9}] [expr {$follow_west + 0.2}] 38.1
 via1_at $follow_west 33.0
 via1_at $follow_east 33.0
 rect metal2 [expr {$follow_west - 0.18}] 32.84 [expr {$follow_east + 0.18}] 33.16
-rect locali 3.3 [expr {$follow_y - 3.36}] [expr {$follow_x + 0.825}] [expr {$follow_y - 3.19}]
-stack_at 3.6 [expr {$follow_y - 3.275}]
-rect metal2 [lindex $m_spine 0] [expr {$follow_y - 3.435}] 3.78 [expr {$follow_y - 3.115}]
+foreach offset {-1.98 0 1.98} {
+    via1_at [expr {$follow_x + $offset}] 31.0
+}
+rect metal2 [expr {$follow_x - 2.16}] 30.84 [expr {$follow_x + 2.16}] 31.16
+
+# gates to M
+rect locali 2.25 [expr {$follow_y - 3.36}] [expr {$follow_x + 1.815}] [expr {$follow_y - 3.19}]
+stack_at 2.4 [expr {$follow_y - 3.275}]
+rect metal2 [lindex $m_spine 0] [expr {$follow_y - 3.435}] 2.58 [expr {$follow_y - 3.115}]
 
 # ports, in the order of the subcircuit
 pin M metal2 [lindex $m_spine 0] 0 [lindex $m_spine 1] 1.0
 pin X metal2 [expr {$width - 1.0}] [expr {$x_bar_y - 0.25}] $width [expr {$x_bar_y + 0.25}]
 pin Y metal2 [lindex $y_route 0] 0 [lindex $y_route 1] 1.0
-pin PC metal2 [expr {$cas_sink_x - 0.25}] 0 [expr {$cas_sink_x + 0.25}] 1.0
+pin PC metal2 [expr {$follow_x - 0.25}] 0 [expr {$follow_x + 0.25}] 1.0
 pin NS metal2 [expr {$stack_x - 0.25}] 0 [expr {$stack_x + 0.25}] 1.0
 pin NC metal2 [expr {$nc_x - 0.25}] 0 [expr {$nc_x + 0.25}] 1.0
 pin VDD metal1 0 [expr {$height - 2.0}] $width $height

@@ -238,6 +238,17 @@ def read_thresholds(pixel, corners):
     return found
 
 
+def read_pixel_train(pixel, corners):
+    """(corner, residual in %) of the worst gap in the pixel's CI run, over every corner."""
+    gaps = {}
+    for where, value in read_values(pixel / "spec" / "values.csv").get("pixel_train_residual", []):
+        gaps.setdefault(where, []).append(value)
+    absent = [corner for corner in corners if corner not in gaps]
+    if absent:
+        raise DatasheetError(f"{shown(pixel)}: no pixel_train_residual at {', '.join(absent)}")
+    return measure.worst({corner: max(gaps[corner]) for corner in corners}, "max")
+
+
 def pixel_limits():
     rows = {row["name"]: row for row in tomllib.loads(PIXEL_CONFIG.read_text())["spec"]}
     return {code: (rows[f"threshold_{code}"]["min"], rows[f"threshold_{code}"]["max"]) for code in CODES}
@@ -586,7 +597,8 @@ def specification(entries, date):
              "corners, and over the mismatch samples where a row has them.", "",
              *table(("Row", "Limit", "Worst", "Where", "Status", "Source"), rows), "",
              "Power is specified on the typical schematic, but it is measured on the same extracted netlist as "
-             "every other row.", ""]
+             "every other row. The train row drives full-scale pulses, 60 uA in the high range and 300 uA in the "
+             "low range, 10 ns long with 0.5 ns edges every 20 ns. Every bench feeds exactly 20 uA into IBIAS.", ""]
     for entry in entries:
         if entry["value"] is None:
             reason = (f"because {entry['reason']} (signoff/pending)" if entry["reason"]
@@ -782,7 +794,7 @@ def plot_delay(delays, path):
     plt.close(figure)
 
 
-def discriminator_section(thresholds, limits, delays, walk, corners):
+def discriminator_section(thresholds, limits, delays, walk, train, corners):
     threshold_rows = [(corner, *(number(thresholds[code][corner], 3) for code in CODES)) for corner in corners]
     threshold_rows.append(("limits", *(f"{number(limits[code][0], 3)} to {number(limits[code][1], 3)}"
                                        for code in CODES)))
@@ -803,6 +815,8 @@ def discriminator_section(thresholds, limits, delays, walk, corners):
         "through R_t above ZB, and the comparator drives HIT high while Z is above the threshold, with 2 to 6 mV "
         "of hysteresis on the falling trip. For about 1 us after EN rises, RANGE changes or the supply comes up, "
         "HIT is held low and the holder runs fast. The channel takes its range from rx_disc, 5 ns after RANGE.", "",
+        f"With rx_disc as Z's only load, the full-scale train of the specification row leaves at most "
+        f"{number(train[1], 3)} % of the peak at the end of a gap ({train[0]}, extracted pixel, {PIXEL_RUN}).", "",
         "### Threshold per code", "",
         f"Extracted pixel, {PIXEL_RUN} (CI). Sensor current in uA that just fires a 30 ns pulse in the high range, "
         "against THR x 1 uA within half a step plus 3 %.", "",
@@ -868,12 +882,13 @@ def build(args):
     thresholds = read_thresholds(pixel, names)
     delays = read_disc(disc, names)
     walk = read_walk(walk_run, names)
+    train = read_pixel_train(pixel, names)
 
     # every section before any file is written, so a failure leaves the old datasheet whole
     lines = (header(args, date) + introduction() + pins() + conditions(corners) + specification(entries, date)
              + port_section(ports) + psr_section(psr_figures) + ringing_section(ringing, pulses)
              + records_section(records, shortfall(ports))
-             + discriminator_section(thresholds, pixel_limits(), delays, walk, names) + plot_section())
+             + discriminator_section(thresholds, pixel_limits(), delays, walk, train, names) + plot_section())
 
     plot_transimpedance(ac, plots / PLOTS["transimpedance"])
     plot_noise(ports, plots / PLOTS["noise"])

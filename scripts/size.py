@@ -32,7 +32,7 @@ NOISE_BUDGET = (
     ("mirror", 5.1, ("xmirror.xmir_",)),
     ("Y and X sinks", 4.3, ("xmirror.xsink_", "xmirror.xcsc_", "xmirror.xdeg_")),
     ("range string", 2.1, ("xrange.",)),
-    ("tail, bias lines, IBIAS", 1.5, ("xinput.xtail", "xbias.", "rbias")),
+    ("tail and bias lines", 1.5, ("xinput.xtail", "xbias.")),
     ("shunt, cascodes, follower, VREF", 1.5, ("xinput.xshunt", "xmirror.xcas_", "xfollower.", "rref")),
 )
 
@@ -122,7 +122,7 @@ def noise_shares():
         match = re.match(r"onoise[._](?:m|r)?\.?xdut\.xcore\.(\w+\.\w+?)(?:\.x0)?\.(?:msky130\w+|rbody)$", name)
         if match:
             shares[match.group(1)] = float(np.real(plot[name][0])) * refer
-        elif re.match(r"onoise[._]r?\.?(rbias|rref)$", name):
+        elif re.match(r"onoise[._]r?\.?rref$", name):
             shares[name.split(".")[-1]] = float(np.real(plot[name][0])) * refer
     print(f"Input-referred noise at 10 MHz, {NOISE_CORNER}, 33 pF, high range (pA/rtHz)")
     print(f"{'group':34s} {'budget':>8s} {'schematic':>10s}  largest")

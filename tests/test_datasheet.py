@@ -114,3 +114,27 @@ def test_disc_log_with_a_blank_delay_fails(tmp_path):
 def test_disc_log_without_delays_fails():
     with pytest.raises(datasheet.DatasheetError, match="no delay against overdrive"):
         datasheet.read_delays(CASES / "datasheet_psr_run.log")
+
+
+# Pixel train residual
+
+def write_pixel_values(folder, lines):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(
+        f"pixel_train_residual,{where},{value},%,configured\n" for where, value in lines))
+    return folder
+
+
+@pytest.mark.parametrize("lines", [
+    [("tt", 0.4), ("tt", 2.1), ("ss_hot", 9.1), ("ss_hot", 1.4)],
+    [("ss_hot", 1.4), ("ss_hot", 9.1), ("tt", 2.1), ("tt", 0.4)],
+])
+def test_pixel_train_takes_the_worst_gap_in_both_orders(tmp_path, lines):
+    pixel = write_pixel_values(tmp_path / "pixel", lines)
+    assert datasheet.read_pixel_train(pixel, ["tt", "ss_hot"]) == ("ss_hot", 9.1)
+
+
+def test_pixel_train_without_a_corner_fails(tmp_path):
+    pixel = write_pixel_values(tmp_path / "pixel", [("tt", 0.4)])
+    with pytest.raises(datasheet.DatasheetError, match="no pixel_train_residual at ss_hot"):
+        datasheet.read_pixel_train(pixel, ["tt", "ss_hot"])

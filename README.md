@@ -37,7 +37,7 @@ The sensor draws its photocurrent out of Y. The shunt device carries the 70 uA q
 |---|---|---|
 | rx_bias | circuits/rx_bias.sp | IBIAS diode and degenerated long-channel mirrors for the tail, the sinks, both cascode lines and the follower, with RC filters on the tail, sink, mirror-cascode and follower-sink lines |
 | rx_input | circuits/rx_input.sp | lvt PMOS pair on a 3.0 mA tail, degenerated NMOS mirror load, 4.5 kOhm gain trim, native shunt device from M to Y with 40 Ohm of source degeneration |
-| rx_mirror | circuits/rx_mirror.sp | lvt PMOS mirror from M to X with 320/1.5 cascodes whose gate follows M, cascoded and degenerated Y and X sinks on one gate line |
+| rx_mirror | circuits/rx_mirror.sp | lvt PMOS mirror from M to X with 320/1.5 cascodes whose gate follows M through a native follower on a 70 uA sink, cascoded and degenerated Y and X sinks on one gate line |
 | rx_range | circuits/rx_range.sp | five 1 kOhm res_high_po units 5.73 um wide with a dummy at each end, a 200 um NMOS gate from A to VREF with a token PMOS, the two RANGE inverters |
 | rx_follower | circuits/rx_follower.sp | super source follower, lvt PMOS input in its own n-well tied to Z, NMOS shunt at Z with Miller compensation |
 
@@ -58,43 +58,43 @@ Each block has a Magic script in layout/ that places the kit's own device genera
 | rx_bias | 116.1 x 44.3 | filter capacitors and the long filter resistors along the IBIAS edge, reference diode and its replicas side by side |
 | rx_core | 219.2 x 160.8 | rx_follower stacked over rx_range so that X is sensed at the string's top end; supply on metal5 and ground on metal4 |
 
-The leaves use li1, metal1 and metal2, and the core routes in metal2 and metal3 across a channel between the rows. Extraction adds 78 fF of wiring on X, 46 fF on node A, 95 fF on AO and 87 fF on M (rx_core extracted at ss_hot in the CI run), and most of it sits inside the drawn devices, where stripes run beside their own gates. doc/failures.md tells how the first drawn core missed the train residual and what changed.
+The leaves use li1, metal1 and metal2, and the core routes in metal2 and metal3 across a channel between the rows. Extraction adds 78 fF of wiring on X, 46 fF on node A, 95 fF on AO and 89 fF on M (rx_core extracted at ss_hot in the CI run), and most of it sits inside the drawn devices, where stripes run beside their own gates. doc/failures.md tells how the first drawn core missed the train residual and what changed.
 
 ## Results
 
-The figures below are from the CI run (`.ci/run`, which calls `make check`). Every row of signoff/mamut_rx.toml simulates rx_core as Magic extracts it from the drawn layout, capacitance only, so each figure is from the extracted layout except power, which the specification sets on the typical schematic and which is measured on the same extracted netlist. "Worst" is the worst value over the five locked corners (and the 30 mismatch samples where the row has them).
+The figures below are from the CI run (`.ci/run`, which calls `make check`). Every row of signoff/mamut_rx.toml simulates rx_core as Magic extracts it from the drawn layout, capacitance only, so each figure is from the extracted layout except power, which the specification sets on the typical schematic and which is measured on the same extracted netlist. "Worst" is the worst value over the five locked corners (and the 30 mismatch samples where the row has them). Every bench feeds exactly 20 uA into IBIAS, as the pin table states.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Range ratio, high over low transimpedance, untrimmed | at least 4.9, at most 5.1 | 4.9267 | ss_hot | extracted layout | met |
-| Range ratio under mismatch, every fixed-seed sample, untrimmed | at least 4.9, at most 5.1 | 4.9349 | tt sample 29 | extracted layout | met |
-| High-range -3 dB bandwidth, 33 pF sensor | at least 40 MHz | 54.545 MHz | ss_hot | extracted layout | met |
-| Low-range -3 dB bandwidth, 33 pF sensor | at least 120 MHz | 74.503 MHz | ff_hot | extracted layout | missed (stretch) |
-| High-range input-referred noise at 10 MHz, 33 pF sensor, from .noise | at most 10 pA/rtHz | 8.6639 pA/rtHz | ff_hot | extracted layout | met |
-| Phase margin of the input loop, sensor 10 to 100 pF | at least 55 deg | 63.474 deg | ff_cold, 10 pF | extracted layout | met |
-| Phase margin of the super source follower loop, 0.5 pF load | at least 55 deg | 74.656 deg | ff_hot | extracted layout | met |
-| Output at the end of each gap of the 10 ns / 20 ns train, share of peak, both ranges | at most 15 % | 8.7219 % | ss_hot | extracted layout | met |
-| Deviation from a linear fit, 0 to 60 uA, high range, share of full scale | at most 3 % | 0.13826 % | ff_hot | extracted layout | met |
-| Deviation from a linear fit, 0 to 300 uA, low range, share of full scale | at most 3 % | 0.17348 % | ss_hot | extracted layout | met |
-| Power at 1.8 V and 27 C | at most 8 mW | 6.5501 mW | tt | extracted layout | met |
-| Output DC level under mismatch, sigma (30 mV at 3 sigma), untrimmed | at most 10 mV | 6.7331 mV | tt, sigma of 30 samples | extracted layout | met (stretch) |
-| Pulse charge over nominal transimpedance, 1 to 30 ns, both ranges, RANGE switched in the run | at least 0.9, at most 1.1 | 0.95844 | tt | extracted layout | met |
-| Pulse charge over nominal transimpedance, 7 ns pulse, each range | at least 0.75, at most 1.25 | 0.80154 | ff_cold | extracted layout | met |
-| Output within 5 mV of its final level after the supply ramp | at most 5 us | 2.1704 us | ss_hot | extracted layout | met |
-| Model against transistors, input-referred noise at 10 MHz | at most 15 % | 0.57567 % | ss_hot | model against extracted layout | met |
+| Range ratio, high over low transimpedance, untrimmed | at least 4.9, at most 5.1 | 4.9295 | ss_hot | extracted layout | met |
+| Range ratio under mismatch, every fixed-seed sample, untrimmed | at least 4.9, at most 5.1 | 4.9375 | tt sample 2 | extracted layout | met |
+| High-range -3 dB bandwidth, 33 pF sensor | at least 40 MHz | 53.502 MHz | ss_hot | extracted layout | met |
+| Low-range -3 dB bandwidth, 33 pF sensor | at least 120 MHz | 77.03 MHz | ff_hot | extracted layout | missed (stretch) |
+| High-range input-referred noise at 10 MHz, 33 pF sensor, from .noise | at most 10 pA/rtHz | 8.6913 pA/rtHz | ff_hot | extracted layout | met |
+| Phase margin of the input loop, sensor 10 to 100 pF | at least 55 deg | 64.373 deg | ff_cold, 10 pF | extracted layout | met |
+| Phase margin of the super source follower loop, 0.5 pF load | at least 55 deg | 74.237 deg | ff_hot | extracted layout | met |
+| Output at the end of each gap of the 10 ns / 20 ns train, share of peak, full scale in both ranges (60 and 300 uA, 0.5 ns edges) | at most 15 % | 8.4791 % | ss_hot | extracted layout | met |
+| Deviation from a linear fit, 0 to 60 uA, high range, share of full scale | at most 3 % | 0.13042 % | ff_hot | extracted layout | met |
+| Deviation from a linear fit, 0 to 300 uA, low range, share of full scale | at most 3 % | 0.17338 % | ss_hot | extracted layout | met |
+| Power at 1.8 V and 27 C | at most 8 mW | 6.3603 mW | tt | extracted layout | met |
+| Output DC level under mismatch, sigma (30 mV at 3 sigma), untrimmed | at most 10 mV | 5.5463 mV | tt, sigma of 30 samples | extracted layout | met (stretch) |
+| Pulse charge over nominal transimpedance, 1 to 30 ns, both ranges, RANGE switched in the run | at least 0.9, at most 1.1 | 0.94941 | tt | extracted layout | met |
+| Pulse charge over nominal transimpedance, 7 ns pulse, each range | at least 0.75, at most 1.25 | 0.80075 | ff_cold | extracted layout | met |
+| Output within 5 mV of its final level after the supply ramp | at most 5 us | 2.1641 us | ss_hot | extracted layout | met |
+| Model against transistors, input-referred noise at 10 MHz | at most 15 % | 0.73004 % | ss_hot | model against extracted layout | met |
 
-The crossings configuration holds four rows at the crossings of the specification's ranges that the locked corners leave out, also on the extracted core:
+The crossings configuration holds four rows at five crossings of the specification's ranges that the locked corners leave out, also on the extracted core:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| High-range -3 dB bandwidth, 33 pF sensor, at the crossings | at least 40 MHz | 57.25 MHz | ff_hot_lowv | met |
-| Range ratio at the crossings | at least 4.9, at most 5.1 | 4.9194 | ss_hot_rlow | met |
-| Input loop phase margin, sensor 10 to 100 pF, at the crossings | at least 55 deg | 57.305 deg | ss_cold_highv, 10 pF | met |
-| Train residual at the crossings, both ranges | at most 15 % | 10.922 % | ff_hot_lowv | met |
+| High-range -3 dB bandwidth, 33 pF sensor, at the crossings | at least 40 MHz | 57.293 MHz | ff_hot_lowv | met |
+| Range ratio at the crossings | at least 4.9, at most 5.1 | 4.92 | ss_hot_rlow | met |
+| Input loop phase margin, sensor 10 to 100 pF, at the crossings | at least 55 deg | 56.878 deg | ss_cold_highv, 10 pF | met |
+| Train residual at the crossings, full scale in both ranges (60 and 300 uA, 0.5 ns edges) | at most 15 % | 8.9024 % | ff_hot_lowv | met |
 
-Each drawn cell also has a configuration of its own with DRC, LVS, extraction and one row. All seven pass in the CI run: the leaves' rows (bias currents, Y impedance, mirror gain, string ratio and follower gain), y_offset on rx_core (23.6 mV at worst, ff_hot, limit 30) and the 7 ns pulse on rx_channel read at Z alone (0.80154 at ff_cold). doc/leaf_crossings.md records the leaves' rows at the crossings, where the string alone misses its own 4.95 limit with 4.936 at slow, hot transistors with low resistors.
+Each drawn cell also has a configuration of its own with DRC, LVS, extraction and one row. All seven pass in the CI run: the leaves' rows (bias currents, Y impedance, mirror gain, string ratio and follower gain), y_offset on rx_core (22.5 mV at worst, ff_hot, limit 30) and the 7 ns pulse on rx_channel read at Z alone (0.80075 at ff_cold). doc/leaf_crossings.md records the leaves' rows at the crossings, where the string alone misses its own 4.95 limit with 4.936 at slow, hot transistors with low resistors.
 
-The pulse bench also prints the ringing of the 7 ns pulse, measured against the level that the pulse would give at DC through the nominal 5 kOhm or 1 kOhm, so the resistors' own spread shows up as overshoot at ss corners. In the CI run the low range overshoots by at most 21.4% (ss_cold) and undershoots below its baseline by at most 9.2% (ff_cold), and the high range overshoots by at most 12.1% (ss_hot) and undershoots by at most 1.6% (ff_cold).
+The pulse bench also prints the ringing of the 7 ns pulse, measured against the level that the pulse would give at DC through the nominal 5 kOhm or 1 kOhm, so the resistors' own spread shows up as overshoot at ss corners. In the CI run the low range overshoots by at most 33.3% (ss_cold) and undershoots below its baseline by at most 5.5% (tt), and the high range overshoots by at most 12.4% (ss_hot) and undershoots by at most 0.5% (ff_cold). The low range's own transimpedance at ss_cold is 1.08 kOhm (ac bench at 1 MHz), so its pulse peaks 24% above its DC level there. The mirror's cascode gate follows M within the pulse, and the charge that its sources give up reaches X while the pulse is still on.
 
 ![Transimpedance over frequency at tt, ss_hot and ff_cold](doc/plots/transimpedance.png)
 
@@ -120,17 +120,17 @@ P_beta and P_alpha are the -3 dB frequencies of the measured gains, as the paper
 
 | Corner | Noise at 10 MHz, model (pA/rtHz) | Transistors | Error | Zt at 1 MHz, model / transistors (kOhm) | High-range bandwidth, model / transistors (MHz) |
 |---|---|---|---|---|---|
-| tt | 7.306 | 7.337 | 0.42 % | 4.823 / 4.826 | 64.7 / 81.9 |
-| ss_cold | 6.425 | 6.444 | 0.30 % | 5.331 / 5.334 | 61.4 / 73.7 |
-| ss_hot | 8.208 | 8.255 | 0.58 % | 5.764 / 5.767 | 45.7 / 54.5 |
-| ff_cold | 6.705 | 6.725 | 0.30 % | 4.023 / 4.025 | 83.8 / 108.3 |
-| ff_hot | 8.657 | 8.664 | 0.08 % | 4.309 / 4.312 | 51.4 / 60.8 |
+| tt | 7.295 | 7.333 | 0.51 % | 4.824 / 4.826 | 64.3 / 78.5 |
+| ss_cold | 6.408 | 6.428 | 0.32 % | 5.331 / 5.334 | 60.1 / 71.1 |
+| ss_hot | 8.207 | 8.267 | 0.73 % | 5.769 / 5.772 | 46.5 / 53.4 |
+| ff_cold | 6.683 | 6.707 | 0.36 % | 4.023 / 4.025 | 82.1 / 102.5 |
+| ff_hot | 8.651 | 8.691 | 0.46 % | 4.313 / 4.315 | 52.9 / 62.3 |
 
-These are from the model bench in the CI run on the extracted core. The noise and the transimpedance agree closely. The model's bandwidth is 15 to 23 % low, because the current gain with a 33 pF sensor stays flat up to its -3 dB point and then falls fast, which a single pole cannot follow. The records that rest on the model are therefore on the slow side.
+These are from the model bench in the CI run on the extracted core. The noise and the transimpedance agree closely. The model's bandwidth is 13 to 20 % low, because the current gain with a 33 pF sensor stays flat up to its -3 dB point and then falls fast, which a single pole cannot follow. The records that rest on the model are therefore on the slow side.
 
-`make model` runs the bench at the five corners and then scripts/records.py, which drives the model with trapezoid pulses of 1, 7, 15 and 30 ns (0.5 ns edges) at sensors of 10 to 100 pF in both ranges, and adds 200 noise records a case, each shaped by the model's output density from a fixed seed. Walk is the shift of the 30 mV threshold crossing between a pulse whose peak is twice the threshold and a full-scale one, and jitter is the spread of the crossing time. In the model's records from `make model` on the extracted core's port runs, at tt with 33 pF and 7 ns pulses the high range gives a walk of 1.65 ns and a jitter of 141 ps at the small pulse (33 ps at full scale). A 1 ns pulse cannot reach twice the threshold at full scale with large sensors, since its charge is too small for the bandwidth, so 27 of the 240 cases are listed as failing in the datasheet.
+`make model` runs the bench at the five corners and then scripts/records.py, which drives the model with trapezoid pulses of 1, 7, 15 and 30 ns (0.5 ns edges) at sensors of 10 to 100 pF in both ranges, and adds 200 noise records a case, each shaped by the model's output density from a fixed seed. Walk is the shift of the 30 mV threshold crossing between a pulse whose peak is twice the threshold and a full-scale one, and jitter is the spread of the crossing time. In the model's records from `make model` on the extracted core's port runs, at tt with 33 pF and 7 ns pulses the high range gives a walk of 1.66 ns and a jitter of 141 ps at the small pulse (34 ps at full scale). A 1 ns pulse cannot reach twice the threshold at full scale with large sensors, since its charge is too small for the bandwidth, so 28 of the 240 cases are listed as failing in the datasheet.
 
-doc/datasheet.md is generated by `make datasheet` from the CI run's tables, the model's records and a supply-rejection run (benches/psr.sp). It holds the rows with their worst corners, the port parameters, supply rejection (3.0 uA/V at 1 MHz and 37 uA/V at 10 MHz at tt, as sensor current for 1 V on VDD, extracted layout, `signoff sim signoff/mamut_rx.toml psr` in `make datasheet`), ringing in both ranges, the records and the plots.
+doc/datasheet.md is generated by `make datasheet` from the CI run's tables, the model's records and a supply-rejection run (benches/psr.sp). It holds the rows with their worst corners, the port parameters, supply rejection (3.1 uA/V at 1 MHz and 37 uA/V at 10 MHz at tt, as sensor current for 1 V on VDD, extracted layout, `signoff sim signoff/mamut_rx.toml psr` in `make datasheet`), ringing in both ranges, the records and the plots.
 
 ![Walk and jitter from the model](doc/plots/walk_jitter.png)
 
@@ -162,7 +162,7 @@ The holder keeps ZB on Z's dark level with a corner near 70 kHz, so the threshol
 | THR4 to THR0 | input | threshold code, 2 to 31 |
 | HIT | output | high while Z is above the threshold, into 20 fF |
 
-rx_disc is drawn as four cells (layout/rx_disc_dac.tcl, rx_disc_hold.tcl, rx_disc_comp.tcl, rx_disc_acq.tcl) and placed by layout/rx_disc.tcl in the core's free area east of the follower, so Z runs 3 um from the follower's pin into the comparator. The DAC is 12 um taller than the free area, so the pixel is 219.2 x 176.4 um against the core's 219.2 x 160.8, and rx_disc itself is 87.3 x 114.2 um. The comparator's input pair is one row of A A B B B B A A with end dummies, the DAC's 59 unit fingers are one array with dummies at both ends, R_t is one row with a dummy at each end, the holder's 4 pF MIM sits over its own transistors, and the logic on VDDD and VSSD sits in its own substrate region (isosub), well away from Z, ZT and ZB. rx_disc and rx_pixel pass DRC and LVS.
+rx_disc is drawn as four cells (layout/rx_disc_dac.tcl, rx_disc_hold.tcl, rx_disc_comp.tcl, rx_disc_acq.tcl) and placed by layout/rx_disc.tcl in the core's free area east of the follower, so Z runs 3 um from the follower's pin into the comparator. The DAC is about 12 um taller than the free area, so the pixel is 219.2 x 176.8 um against the core's 219.2 x 160.8, and rx_disc itself is 87.3 x 114.6 um. The comparator's input pair is one row of A A B B B B A A with end dummies, the DAC's 59 unit fingers are one array with dummies at both ends, R_t is one row with a dummy at each end, the holder's 4 pF MIM sits over its own transistors, and the logic on VDDD and VSSD sits in its own substrate region (isosub), well away from Z, ZT and ZB. rx_disc and rx_pixel pass DRC and LVS.
 
 ![Drawn rx_pixel: rx_core with rx_disc in its east part, the DAC above the core's top edge](doc/plots/layout_pixel.png)
 
@@ -171,18 +171,20 @@ The pixel's rows are project rows in signoff/mamut_rx_pixel.toml, run on the ext
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Pulses with a wrong HIT count, codes 2, 10 and 31, RANGE switched in the run | 0 | 0 | every corner |
-| Threshold, code 2 | 1.44 to 2.56 uA | 1.699 uA (range 1.699 to 2.249) | ss_cold |
-| Threshold, code 10 | 9.2 to 10.8 uA | 10.684 uA (range 9.809 to 10.684) | ff_hot |
-| Threshold, code 31 | 29.57 to 32.43 uA | 31.689 uA (range 30.77 to 31.689) | ff_hot |
-| First correct HIT after EN rises, none before | 2 us | 1.408 us | ss_cold |
+| Threshold, code 2 | 1.44 to 2.56 uA | 1.699 uA (range 1.699 to 2.232) | ss_cold |
+| Threshold, code 10 | 9.2 to 10.8 uA | 10.629 uA (range 9.699 to 10.629) | ff_hot |
+| Threshold, code 31 | 29.57 to 32.43 uA | 30.464 uA (range 30.464 to 31.536) | ss_cold |
+| First correct HIT after EN rises, none before | 2 us | 1.410 us | ss_hot |
 | First correct HIT after the supply ramp, none before | 2 us | 1.409 us | ss_cold |
-| Kickback of the HIT edges at Z | 2 mV | 0.397 mV | ff_hot |
-| High-range bandwidth, rx_disc as Z's only load | at least 40 MHz | 53.3 MHz | ss_hot |
-| Train residual, rx_disc as Z's only load | 15 % | 9.36 % | ss_hot |
+| Kickback of the HIT edges at Z | 2 mV | 0.371 mV | ff_hot |
+| High-range bandwidth, rx_disc as Z's only load | at least 40 MHz | 52.2 MHz | ss_hot |
+| Train residual, full scale in both ranges (60 and 300 uA, 0.5 ns edges), rx_disc as Z's only load | 15 % | 9.07 % | ss_hot |
 
-On its own configuration (signoff/rx_pixel.toml) the extracted pixel draws 6.894 mW at tt with no signal, against 7.2 mW. rx_disc's own configuration (signoff/rx_disc.toml) runs it alone on its extraction: 0.329 mW at tt (limit 0.6), met. Its delay at 10 mV of overdrive is 1.93 to 3.14 ns against 2 ns, and its threshold offset under mismatch is 5.05 mV sigma at tt against 2.5 mV. Both are missed and stand in signoff/pending, with the attempts in doc/attempts.md. On the schematic the delay is 1.09 to 1.88 ns, and the wiring on the comparator's output stage adds about 1 ns after extraction. ZB moves by at most 0.005 mV between code 0 and code 31, the holder's offset is 0.28 to 0.36 mV, and the kick of a HIT edge at ZB is 0.95 to 1.30 mV (disc bench of the same run).
+At the five crossings (signoff/mamut_rx_pixel_crossings.toml, the same full-scale train) the pixel's train residual is at most 9.48 % (ff_hot_lowv), met.
 
-The walk bench gives, on the extracted pixel at tt (`signoff sim signoff/mamut_rx_pixel.toml walk --corner tt`), code 6 and 7 ns pulses into 33 pF: a walk of 2.85 ns between a pulse of twice the threshold (8.36 ns from its start to HIT) and full scale (5.51 ns), 1.27 mV rms of noise at Z, and a jitter of 213 ps for the small pulse and 18 ps at full scale. The jitter figures are estimates, the rms noise at Z from .noise above 100 kHz over Z's slope where HIT fires, because ngspice's devices are silent in a transient.
+On its own configuration (signoff/rx_pixel.toml) the extracted pixel draws 6.691 mW at tt with no signal, against 7.2 mW. rx_disc's own configuration (signoff/rx_disc.toml) runs it alone on its extraction: 0.329 mW at tt (limit 0.6), met. Its delay at 10 mV of overdrive is 1.93 to 3.15 ns against 2 ns, and its threshold offset under mismatch is 5.22 mV sigma at tt against 2.5 mV. Both are missed and stand in signoff/pending, with the attempts in doc/attempts.md. On the schematic the delay is 1.09 to 1.88 ns, and the wiring on the comparator's output stage adds about 1 ns after extraction. ZB moves by at most 0.005 mV between code 0 and code 31, the holder's offset is 0.28 to 0.36 mV, and the kick of a HIT edge at ZB is 0.97 to 1.31 mV (disc bench of the same run).
+
+The walk bench gives, on the extracted pixel at tt (`signoff sim signoff/mamut_rx_pixel.toml walk --corner tt`), code 6 and 7 ns pulses into 33 pF: a walk of 2.84 ns between a pulse of twice the threshold (8.39 ns from its start to HIT) and full scale (5.55 ns), 1.26 mV rms of noise at Z, and a jitter of 220 ps for the small pulse and 17 ps at full scale. The jitter figures are estimates, the rms noise at Z from .noise above 100 kHz over Z's slope where HIT fires, because ngspice's devices are silent in a transient.
 
 ![Z and HIT at codes 2, 10 and 31 over the channel's pulses, extracted pixel at tt](doc/plots/pixel_hits.png)
 
@@ -207,10 +209,11 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | Configuration | What it judges |
 |---|---|
 | signoff/mamut_rx.toml | every row of the specification on the extracted rx_core at the five locked corners, the mismatch samples, the model bench, and three planted faults: the follower's n-well on VDD in the netlist and the layout (caught by the pulse row), the load mirror's degeneration shorted to VSS in the netlist and the layout, which raises the model's Y-port voltage noise (caught by the noise row), and the mirror's cascode units drawn drain-out (caught by the train residual) |
-| signoff/mamut_rx_crossings.toml | bandwidth, range ratio, loop phase margin and train residual on the extracted rx_core at four crossings: slow transistors at 125 C with low resistors, fast at -40 C with high resistors, fast and hot at 1.7 V, slow and cold at 1.9 V |
+| signoff/mamut_rx_crossings.toml | bandwidth, range ratio, loop phase margin and train residual on the extracted rx_core at five crossings: slow transistors at 125 C with low resistors, fast at -40 C with high resistors, fast and hot at 1.7 V, typical and hot at 1.7 V, slow and cold at 1.9 V |
 | signoff/rx_core.toml | DRC, LVS and extraction of the whole core, and the offset of Y at rest |
 | signoff/rx_channel.toml | DRC, LVS and extraction of the top cell, and the 7 ns pulse read at Z alone |
 | signoff/mamut_rx_pixel.toml | the pixel's rows on the extracted rx_pixel at the five locked corners |
+| signoff/mamut_rx_pixel_crossings.toml | the pixel's train residual on the extracted rx_pixel at the five crossings |
 | signoff/rx_pixel.toml | DRC, LVS and extraction of the pixel, and its power at tt |
 | signoff/rx_disc.toml | DRC, LVS and extraction of rx_disc, its delay at both ends of Z's dark level, its offset under mismatch and its power |
 | signoff/rx_bias.toml, rx_input.toml, rx_mirror.toml, rx_range.toml, rx_follower.toml | each leaf drawn as its own cell with one row on that leaf alone, at the locked corners (`-D corners=crossings` runs the crossings) |

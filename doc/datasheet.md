@@ -47,22 +47,22 @@ Extracted layout, signoff run signoff/mamut_rx.toml (the CI run of 2026-12-24). 
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
-| Range ratio, high over low transimpedance, untrimmed | at least 4.9, at most 5.1 | 4.927 | ss_hot | met | extracted layout |
-| Range ratio under mismatch, every fixed-seed sample, untrimmed | at least 4.9, at most 5.1 | 4.935 | tt sample 29 | met | extracted layout |
-| High-range -3 dB bandwidth, 33 pF sensor | at least 40 MHz | 54.55 MHz | ss_hot | met | extracted layout |
-| Low-range -3 dB bandwidth, 33 pF sensor | at least 120 MHz | 74.5 MHz | ff_hot | missed (stretch) | extracted layout |
-| High-range input-referred noise at 10 MHz, 33 pF sensor, from .noise | at most 10 pA/rtHz | 8.664 pA/rtHz | ff_hot | met | extracted layout |
-| Phase margin of the input loop, sensor 10 to 100 pF | at least 55 deg | 63.47 deg | ff_cold, 10 pF sensor | met | extracted layout |
-| Phase margin of the super source follower loop, 0.5 pF load | at least 55 deg | 74.66 deg | ff_hot | met | extracted layout |
-| Output at the end of each gap of the 10 ns / 20 ns train, share of peak, both ranges | at most 15 % | 8.722 % | ss_hot | met | extracted layout |
-| Deviation from a linear fit, 0 to 60 uA, high range, share of full scale | at most 3 % | 0.1383 % | ff_hot | met | extracted layout |
-| Deviation from a linear fit, 0 to 300 uA, low range, share of full scale | at most 3 % | 0.1735 % | ss_hot | met | extracted layout |
-| Power at 1.8 V and 27 C | at most 8 mW | 6.55 mW | tt | met | extracted layout (specified on the typical schematic) |
-| Output DC level under mismatch, sigma (30 mV at 3 sigma), untrimmed | at most 10 mV | 6.733 mV | tt, sigma of 30 samples | met (stretch) | extracted layout |
-| Pulse charge over nominal transimpedance, 1 to 30 ns, both ranges, RANGE switched in the run | at least 0.9, at most 1.1 | 0.9584 | tt | met | extracted layout |
-| Pulse charge over nominal transimpedance, 7 ns pulse, each range | at least 0.75, at most 1.25 | 0.8015 | ff_cold | met | extracted layout |
-| Output within 5 mV of its final level after the supply ramp | at most 5 us | 2.17 us | ss_hot | met | extracted layout |
-| Model against transistors, input-referred noise at 10 MHz | at most 15 % | 0.5755 % | ss_hot | met | model against extracted layout |
+| Range ratio, high over low transimpedance, untrimmed | at least 4.9, at most 5.1 | 4.929 | ss_hot | met | extracted layout |
+| Range ratio under mismatch, every fixed-seed sample, untrimmed | at least 4.9, at most 5.1 | 4.937 | tt sample 2 | met | extracted layout |
+| High-range -3 dB bandwidth, 33 pF sensor | at least 40 MHz | 53.5 MHz | ss_hot | met | extracted layout |
+| Low-range -3 dB bandwidth, 33 pF sensor | at least 120 MHz | 77.03 MHz | ff_hot | missed (stretch) | extracted layout |
+| High-range input-referred noise at 10 MHz, 33 pF sensor, from .noise | at most 10 pA/rtHz | 8.691 pA/rtHz | ff_hot | met | extracted layout |
+| Phase margin of the input loop, sensor 10 to 100 pF | at least 55 deg | 64.37 deg | ff_cold, 10 pF sensor | met | extracted layout |
+| Phase margin of the super source follower loop, 0.5 pF load | at least 55 deg | 74.24 deg | ff_hot | met | extracted layout |
+| Output at the end of each gap of the 10 ns / 20 ns train, share of peak, both ranges | at most 15 % | 8.479 % | ss_hot | met | extracted layout |
+| Deviation from a linear fit, 0 to 60 uA, high range, share of full scale | at most 3 % | 0.1304 % | ff_hot | met | extracted layout |
+| Deviation from a linear fit, 0 to 300 uA, low range, share of full scale | at most 3 % | 0.1734 % | ss_hot | met | extracted layout |
+| Power at 1.8 V and 27 C | at most 8 mW | 6.36 mW | tt | met | extracted layout (specified on the typical schematic) |
+| Output DC level under mismatch, sigma (30 mV at 3 sigma), untrimmed | at most 10 mV | 5.546 mV | tt, sigma of 30 samples | met (stretch) | extracted layout |
+| Pulse charge over nominal transimpedance, 1 to 30 ns, both ranges, RANGE switched in the run | at least 0.9, at most 1.1 | 0.9494 | tt | met | extracted layout |
+| Pulse charge over nominal transimpedance, 7 ns pulse, each range | at least 0.75, at most 1.25 | 0.8007 | ff_cold | met | extracted layout |
+| Output within 5 mV of its final level after the supply ramp | at most 5 us | 2.164 us | ss_hot | met | extracted layout |
+| Model against transistors, input-referred noise at 10 MHz | at most 15 % | 0.73 % | ss_hot | met | model against extracted layout |
 | Configuration logic, self-checking bench against its reference model, failures | at most 0 | not measured | - | not measured | extracted layout |
 | Configuration logic, outputs unknown after reset | at most 0 | not measured | - | not measured | extracted layout |
 | Configuration logic, routed, worst setup slack at the slow corner with a 5% derate | at least 0 ns | not measured | - | not measured | extracted layout |
@@ -71,7 +71,7 @@ Extracted layout, signoff run signoff/mamut_rx.toml (the CI run of 2026-12-24). 
 | Configuration logic, routed, worst hold slack at the fast corner with a 5% derate | at least 0 ns | not measured | - | not measured | extracted layout |
 | Configuration logic, violations after detailed routing | at most 0 | not measured | - | not measured | extracted layout |
 
-Power is specified on the typical schematic, but it is measured on the same extracted netlist as every other row.
+Power is specified on the typical schematic, but it is measured on the same extracted netlist as every other row. The train row drives full-scale pulses, 60 uA in the high range and 300 uA in the low range, 10 ns long with 0.5 ns edges every 20 ns. Every bench feeds exactly 20 uA into IBIAS.
 
 The row logic_bench (Configuration logic, self-checking bench against its reference model, failures) is not measured in this run, because the configuration logic rx_ctrl and its self-checking bench belong to the four-channel array, not built yet, so logic.failures has no figure (signoff/pending).
 
@@ -94,23 +94,23 @@ Extracted layout, port runs of the model bench in signoff run signoff/mamut_rx.t
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Supply, temperature | V, C | 1.8, 27 | 1.7, -40 | 1.7, 125 | 1.9, -40 | 1.9, 125 |
-| beta0, current gain Y to X |  | 1.004 | 1.001 | 1.005 | 1.004 | 1.013 |
-| p_beta, its pole | MHz | 115.5 | 116.1 | 88.51 | 143.1 | 72.06 |
-| alpha0, voltage gain X to Z |  | 0.9634 | 0.9661 | 0.9604 | 0.9649 | 0.9439 |
-| p_alpha, its pole | MHz | 509.8 | 450.3 | 411.4 | 647.2 | 594.6 |
-| r_y, resistance at Y | Ohm | 68.99 | 60.32 | 90.85 | 54.31 | 97.71 |
-| r_x, resistance at X | MOhm | 1.939 | 2.552 | 1.001 | 2.473 | 1.177 |
-| C_x, capacitance at X | fF | 226 | 214 | 306.2 | 197.9 | 272.3 |
+| beta0, current gain Y to X |  | 1.004 | 1.001 | 1.006 | 1.004 | 1.014 |
+| p_beta, its pole | MHz | 111.5 | 109.2 | 86.77 | 135.6 | 73.58 |
+| alpha0, voltage gain X to Z |  | 0.9632 | 0.966 | 0.9604 | 0.9648 | 0.9441 |
+| p_alpha, its pole | MHz | 492.5 | 436.6 | 400.4 | 624.3 | 571.9 |
+| r_y, resistance at Y | Ohm | 71.55 | 62.26 | 93.68 | 56.63 | 101.7 |
+| r_x, resistance at X | MOhm | 2.003 | 2.6 | 1.133 | 2.537 | 1.283 |
+| C_x, capacitance at X | fF | 220.2 | 211.9 | 287.9 | 195.5 | 255.2 |
 | String, high range | kOhm | 5 | 5.525 | 6.006 | 4.162 | 4.523 |
 | String capacitance, high range | fF | 122.5 | 129.4 | 130.7 | 113.8 | 114 |
 | String, low range | kOhm | 1.006 | 1.112 | 1.213 | 0.8361 | 0.9114 |
 | String capacitance, low range | fF | 12.03 | 13.1 | 13.11 | 10.96 | 10.95 |
-| High-range bandwidth, model | MHz | 64.66 | 61.43 | 45.67 | 83.79 | 51.39 |
-| High-range bandwidth, transistors | MHz | 81.9 | 73.69 | 54.46 | 108.3 | 60.79 |
-| Low-range bandwidth, model | MHz | 107.5 | 106.5 | 81.67 | 134 | 70.14 |
-| Low-range bandwidth, transistors | MHz | 123.4 | 125.8 | 92.67 | 152.2 | 74.26 |
-| Noise at 10 MHz, model | pA/rtHz | 7.306 | 6.425 | 8.208 | 6.705 | 8.657 |
-| Noise at 10 MHz, transistors | pA/rtHz | 7.337 | 6.444 | 8.255 | 6.725 | 8.664 |
+| High-range bandwidth, model | MHz | 64.27 | 60.14 | 46.48 | 82.08 | 52.95 |
+| High-range bandwidth, transistors | MHz | 78.51 | 71.1 | 53.38 | 102.5 | 62.33 |
+| Low-range bandwidth, model | MHz | 104.1 | 100.8 | 80.43 | 127.5 | 71.57 |
+| Low-range bandwidth, transistors | MHz | 120.4 | 118.5 | 92.7 | 146.4 | 76.84 |
+| Noise at 10 MHz, model | pA/rtHz | 7.295 | 6.407 | 8.207 | 6.683 | 8.651 |
+| Noise at 10 MHz, transistors | pA/rtHz | 7.333 | 6.428 | 8.267 | 6.707 | 8.691 |
 
 ## Supply rejection
 
@@ -118,13 +118,13 @@ Extracted layout, signoff sim signoff/mamut_rx.toml psr. The figure is the senso
 
 | Corner | 1 MHz (uA/V) | 10 MHz (uA/V) |
 |---|---|---|
-| tt | 2.973 | 37.36 |
-| ss_cold | 4.213 | 49.97 |
-| ss_hot | 3.871 | 45.47 |
-| ff_cold | 2.542 | 32.65 |
-| ff_hot | 3.815 | 45.61 |
+| tt | 3.066 | 37.26 |
+| ss_cold | 4.282 | 49.76 |
+| ss_hot | 3.914 | 44.8 |
+| ff_cold | 2.618 | 32.71 |
+| ff_hot | 3.822 | 44.53 |
 
-For example, 10 mV of ripple at 10 MHz on VDD at tt looks like 374 nA of sensor current, against 60 uA of full scale in the high range.
+For example, 10 mV of ripple at 10 MHz on VDD at tt looks like 373 nA of sensor current, against 60 uA of full scale in the high range.
 
 ## Ringing
 
@@ -132,106 +132,109 @@ Extracted layout, pulse bench of signoff run signoff/mamut_rx.toml. A 7 ns pulse
 
 | Corner | High range overshoot (%) | High range undershoot (%) | Low range overshoot (%) | Low range undershoot (%) |
 |---|---|---|---|---|
-| tt | 2.4 | 0.909 | 6.79 | 8.48 |
-| ss_cold | 7.75 | 0.206 | 21.4 | 6.45 |
-| ss_hot | 12.1 | 0.146 | 9.31 | 5.59 |
-| ff_cold | 0 | 1.59 | 0 | 9.21 |
-| ff_hot | 0 | 1.38 | 0 | 2.29 |
+| tt | 1.28 | 0.0733 | 21 | 5.47 |
+| ss_cold | 6.77 | 0.144 | 33.3 | 2.24 |
+| ss_hot | 12.4 | 0.0416 | 32.6 | 4.13 |
+| ff_cold | 0 | 0.536 | 0.029 | 4.35 |
+| ff_hot | 0 | 0.138 | 0 | 1.87 |
 
 ## Walk and jitter
 
-Model, make model. The model (mamut_rx/model.py) drives its transfer function with each pulse and adds noise records shaped by its own output density, so every case runs on the port parameters above. Walk is the shift of the threshold crossing between the small and the full pulse, and jitter is the spread of the crossing time over the trials. In the high range the threshold is 30 mV above the rest level, the full pulse is 60 uA and the small pulse, sized in each case so that its noiseless peak is twice the threshold, is 10.4 to 182 uA. In the low range the threshold is 30 mV above the rest level, the full pulse is 300 uA and the small pulse, sized in each case so that its noiseless peak is twice the threshold, is 51.3 to 699 uA.
+Model, make model. The model (mamut_rx/model.py) drives its transfer function with each pulse and adds noise records shaped by its own output density, so every case runs on the port parameters above. Walk is the shift of the threshold crossing between the small and the full pulse, and jitter is the spread of the crossing time over the trials. In the high range the threshold is 30 mV above the rest level, the full pulse is 60 uA and the small pulse, sized in each case so that its noiseless peak is twice the threshold, is 10.4 to 190 uA. In the low range the threshold is 30 mV above the rest level, the full pulse is 300 uA and the small pulse, sized in each case so that its noiseless peak is twice the threshold, is 51.3 to 743 uA.
 
 The records cover tt, ss_cold, ss_hot, ff_cold, ff_hot, with 200 trials a case and fixed seeds 0 to 239, one a case. The table gives the values at tt and the worst over the corners where the case passes, with the corner in parentheses. Worst jitter is the larger of the two amplitudes.
 
-Note that the model's single poles roll off earlier than the channel's current gain, whose response stays flat up to its -3 dB point, so the model's high-range bandwidth sits 15 to 23 % under the transistors' (see the port parameters). The walk, the jitter and the 1 ns failures below are therefore on the slow side. A 1 ns pulse fails where even full scale cannot reach twice the threshold, because its charge is too small for the bandwidth. Its small pulse is then above full scale, which is why such cases show a negative walk.
+Note that the model's single poles roll off earlier than the channel's current gain, whose response stays flat up to its -3 dB point, so the model's high-range bandwidth sits 13 to 20 % under the transistors' (see the port parameters). The walk, the jitter and the 1 ns failures below are therefore on the slow side. A 1 ns pulse fails where even full scale cannot reach twice the threshold, because its charge is too small for the bandwidth. Its small pulse is then above full scale, which is why such cases show a negative walk.
 
 | Range | Sensor (pF) | Width (ns) | Walk at tt (ps) | Jitter at tt, small (ps) | Jitter at tt, full (ps) | Worst walk (ps) | Worst jitter (ps) |
 |---|---|---|---|---|---|---|---|
-| high | 10 | 1 | 139 | 14.6 | 12.3 | 184 (ss_cold) | 18.6 (ss_hot) |
-| high | 10 | 7 | 1430 | 58.8 | 13.3 | 1870 (ss_hot) | 65.2 (ss_hot) |
-| high | 10 | 15 | 1510 | 60.9 | 13.6 | 2220 (ss_hot) | 89.3 (ss_hot) |
-| high | 10 | 30 | 1510 | 55.4 | 13.3 | 2240 (ss_hot) | 91.5 (ss_hot) |
-| high | 22 | 1 | 103 | 29.7 | 24.9 | 148 (ss_cold) | 30.6 (ss_hot) |
-| high | 22 | 7 | 1530 | 103 | 24.8 | 1980 (ss_hot) | 105 (ff_hot) |
-| high | 22 | 15 | 1650 | 111 | 22.8 | 2400 (ss_hot) | 145 (ss_hot) |
-| high | 22 | 30 | 1650 | 102 | 23.3 | 2430 (ss_hot) | 148 (ss_hot) |
-| high | 33 | 1 | 53.8 | 40.9 | 37.2 | 88 (ss_cold) | 40.9 (tt) |
-| high | 33 | 7 | 1650 | 141 | 33.4 | 2080 (ss_hot) | 141 (tt) |
-| high | 33 | 15 | 1820 | 146 | 34.1 | 2640 (ss_hot) | 189 (ss_hot) |
-| high | 33 | 30 | 1820 | 156 | 33.7 | 2680 (ss_hot) | 186 (ss_hot) |
-| high | 47 | 1 | -98.8 | 46.8 | 53.6 | none | none |
-| high | 47 | 7 | 1860 | 152 | 35.7 | 2230 (ss_hot) | 152 (tt) |
-| high | 47 | 15 | 2240 | 172 | 43.3 | 3180 (ss_hot) | 229 (ss_hot) |
-| high | 47 | 30 | 2260 | 178 | 41.4 | 3310 (ss_hot) | 257 (ss_hot) |
-| high | 68 | 1 | -555 | 48.9 | 121 | none | none |
-| high | 68 | 7 | 2010 | 157 | 48.6 | 2260 (ss_hot) | 174 (ss_hot) |
-| high | 68 | 15 | 2940 | 222 | 51.4 | 3890 (ss_hot) | 276 (ss_hot) |
-| high | 68 | 30 | 3100 | 258 | 53.6 | 4460 (ss_hot) | 318 (ss_hot) |
-| high | 100 | 1 | none | 52.6 | 599 | none | none |
-| high | 100 | 7 | 1970 | 174 | 64.3 | 2120 (ss_cold) | 174 (tt) |
-| high | 100 | 15 | 3570 | 280 | 60 | 4360 (ss_hot) | 298 (ss_hot) |
-| high | 100 | 30 | 4250 | 336 | 64.9 | 5850 (ss_hot) | 411 (ss_hot) |
-| low | 10 | 1 | 300 | 9.45 | 4.8 | 336 (ss_cold) | 11 (ss_hot) |
-| low | 10 | 7 | 738 | 20.2 | 5.25 | 1020 (ss_hot) | 25.1 (ff_hot) |
-| low | 10 | 15 | 738 | 18.1 | 5.2 | 1030 (ss_hot) | 28.8 (ff_hot) |
-| low | 10 | 30 | 738 | 20.4 | 4.71 | 1030 (ss_hot) | 27.4 (ff_hot) |
-| low | 22 | 1 | 277 | 14.8 | 8.61 | 314 (ss_cold) | 16.8 (ss_hot) |
-| low | 22 | 7 | 850 | 44.6 | 9.21 | 1160 (ss_hot) | 52.8 (ff_hot) |
-| low | 22 | 15 | 854 | 37.5 | 8.89 | 1180 (ss_hot) | 53.4 (ss_hot) |
-| low | 22 | 30 | 854 | 38.8 | 8.83 | 1180 (ss_hot) | 49.8 (ss_hot) |
-| low | 33 | 1 | 246 | 17.7 | 10.8 | 273 (ss_cold) | 17.9 (ss_hot) |
-| low | 33 | 7 | 987 | 55.7 | 11.4 | 1330 (ss_hot) | 65.2 (ff_hot) |
-| low | 33 | 15 | 1000 | 57.5 | 11.5 | 1390 (ss_hot) | 72.5 (ff_hot) |
-| low | 33 | 30 | 1000 | 59.6 | 12.3 | 1390 (ss_hot) | 72.7 (ss_hot) |
-| low | 47 | 1 | 158 | 16.2 | 12.9 | 193 (ss_cold) | 18.3 (ss_hot) |
-| low | 47 | 7 | 1290 | 73.4 | 12.5 | 1640 (ss_hot) | 76.1 (ss_hot) |
-| low | 47 | 15 | 1400 | 77.9 | 13.2 | 1940 (ss_hot) | 109 (ss_hot) |
-| low | 47 | 30 | 1410 | 73.8 | 15 | 1960 (ss_hot) | 102 (ff_hot) |
-| low | 68 | 1 | -21.2 | 16.6 | 17.2 | 57.5 (ss_cold) | 15 (ff_cold) |
-| low | 68 | 7 | 1650 | 77.9 | 18.5 | 1920 (ss_hot) | 92.4 (ss_hot) |
-| low | 68 | 15 | 2190 | 123 | 16.2 | 2850 (ss_hot) | 151 (ss_hot) |
-| low | 68 | 30 | 2270 | 118 | 16.7 | 3120 (ss_hot) | 150 (ss_hot) |
-| low | 100 | 1 | -314 | 17 | 31.7 | none | none |
-| low | 100 | 7 | 1810 | 92.5 | 22.8 | 1960 (ss_hot) | 93.7 (ss_hot) |
-| low | 100 | 15 | 3050 | 156 | 21 | 3670 (ss_hot) | 174 (ss_hot) |
-| low | 100 | 30 | 3550 | 172 | 21.6 | 4720 (ss_hot) | 220 (ss_hot) |
+| high | 10 | 1 | 144 | 14.9 | 12.5 | 185 (ss_cold) | 19.2 (ss_hot) |
+| high | 10 | 7 | 1420 | 59.4 | 13.4 | 1840 (ss_hot) | 66.3 (ss_hot) |
+| high | 10 | 15 | 1500 | 61.5 | 13.8 | 2150 (ss_hot) | 88.2 (ss_hot) |
+| high | 10 | 30 | 1500 | 55.9 | 13.5 | 2170 (ss_hot) | 96 (ss_hot) |
+| high | 22 | 1 | 107 | 30.4 | 25.4 | 147 (ss_cold) | 31.8 (ss_hot) |
+| high | 22 | 7 | 1530 | 104 | 25.2 | 1950 (ss_hot) | 108 (ff_hot) |
+| high | 22 | 15 | 1640 | 112 | 23.2 | 2340 (ss_hot) | 147 (ss_hot) |
+| high | 22 | 30 | 1640 | 104 | 23.7 | 2360 (ss_hot) | 148 (ss_hot) |
+| high | 33 | 1 | 49.5 | 41.3 | 37.9 | 75.3 (ss_cold) | 41.3 (tt) |
+| high | 33 | 7 | 1660 | 141 | 33.7 | 2070 (ss_hot) | 141 (tt) |
+| high | 33 | 15 | 1840 | 148 | 34.6 | 2610 (ss_hot) | 193 (ss_hot) |
+| high | 33 | 30 | 1840 | 158 | 34.1 | 2640 (ss_hot) | 190 (ss_hot) |
+| high | 47 | 1 | -144 | 45.5 | 56.1 | none | none |
+| high | 47 | 7 | 1890 | 148 | 35.2 | 2240 (ss_hot) | 148 (tt) |
+| high | 47 | 15 | 2340 | 172 | 42.6 | 3260 (ss_hot) | 234 (ss_hot) |
+| high | 47 | 30 | 2370 | 176 | 41.8 | 3410 (ss_hot) | 249 (ss_hot) |
+| high | 68 | 1 | -654 | 48.3 | 136 | none | none |
+| high | 68 | 7 | 2020 | 152 | 48.2 | 2250 (ss_hot) | 173 (ss_hot) |
+| high | 68 | 15 | 3030 | 221 | 51.6 | 3940 (ss_hot) | 272 (ss_hot) |
+| high | 68 | 30 | 3230 | 279 | 53.7 | 4580 (ss_hot) | 333 (ss_hot) |
+| high | 100 | 1 | none | 52.1 | 625 | none | none |
+| high | 100 | 7 | 1950 | 172 | 64 | 2110 (ss_cold) | 172 (tt) |
+| high | 100 | 15 | 3620 | 277 | 59.8 | 4370 (ss_hot) | 300 (ss_hot) |
+| high | 100 | 30 | 4390 | 337 | 65.2 | 5960 (ss_hot) | 404 (ff_hot) |
+| low | 10 | 1 | 301 | 9.57 | 4.84 | 336 (ss_cold) | 11.3 (ss_hot) |
+| low | 10 | 7 | 736 | 20.3 | 5.3 | 1000 (ss_hot) | 24.9 (ff_hot) |
+| low | 10 | 15 | 737 | 18.2 | 5.26 | 1010 (ss_hot) | 29 (ff_hot) |
+| low | 10 | 30 | 737 | 20.6 | 4.77 | 1010 (ss_hot) | 27.1 (ff_hot) |
+| low | 22 | 1 | 277 | 14.9 | 8.68 | 312 (ss_cold) | 17.4 (ss_hot) |
+| low | 22 | 7 | 853 | 45.1 | 9.29 | 1150 (ss_hot) | 53.6 (ff_hot) |
+| low | 22 | 15 | 857 | 38 | 8.97 | 1170 (ss_hot) | 55.1 (ss_hot) |
+| low | 22 | 30 | 857 | 39.4 | 8.93 | 1170 (ss_hot) | 51.1 (ss_hot) |
+| low | 33 | 1 | 240 | 17.5 | 10.8 | 264 (ss_cold) | 18.1 (ss_hot) |
+| low | 33 | 7 | 1010 | 56.2 | 11.4 | 1330 (ss_hot) | 67.1 (ff_hot) |
+| low | 33 | 15 | 1030 | 58.1 | 11.5 | 1400 (ss_hot) | 74.9 (ff_hot) |
+| low | 33 | 30 | 1030 | 61 | 12.3 | 1400 (ss_hot) | 74.8 (ss_hot) |
+| low | 47 | 1 | 132 | 15.2 | 12.5 | 176 (ss_cold) | 17.6 (ss_hot) |
+| low | 47 | 7 | 1370 | 68.7 | 12.5 | 1700 (ss_hot) | 76.1 (ss_hot) |
+| low | 47 | 15 | 1520 | 79.6 | 13.1 | 2070 (ss_hot) | 113 (ss_hot) |
+| low | 47 | 30 | 1530 | 80.5 | 14.8 | 2100 (ss_hot) | 100 (ff_hot) |
+| low | 68 | 1 | -54.6 | 15.9 | 17.5 | 36.6 (ss_cold) | 14.5 (ss_cold) |
+| low | 68 | 7 | 1690 | 79.1 | 18.7 | 1940 (ss_hot) | 90.7 (ss_hot) |
+| low | 68 | 15 | 2310 | 124 | 16.2 | 2980 (ss_hot) | 146 (ss_hot) |
+| low | 68 | 30 | 2430 | 126 | 17 | 3340 (ff_hot) | 163 (ss_hot) |
+| low | 100 | 1 | -370 | 16.5 | 36 | none | none |
+| low | 100 | 7 | 1820 | 89.8 | 23.3 | 1950 (ss_hot) | 92.2 (ss_hot) |
+| low | 100 | 15 | 3140 | 151 | 21.8 | 3750 (ss_hot) | 170 (ss_hot) |
+| low | 100 | 30 | 3730 | 169 | 21.9 | 4950 (ff_hot) | 216 (ss_hot) |
 
-27 of 240 cases fail:
+28 of 240 cases fail:
 
 | Corner | Range | Sensor (pF) | Width (ns) | Status | Misses | False triggers | Reason |
 |---|---|---|---|---|---|---|---|
-| tt | high | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 53.05 mV is under twice the threshold |
-| tt | high | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 39 mV is under twice the threshold |
-| tt | high | 100 | 1 | fail | 131 of 200 | 0 of 200 | full-scale peak 28.46 mV is under twice the threshold; no noiseless crossing within 50 ns; 131 misses |
-| tt | low | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 57.65 mV is under twice the threshold |
-| tt | low | 100 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 38.87 mV is under twice the threshold |
-| ss_cold | high | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 56.55 mV is under twice the threshold |
-| ss_cold | high | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 43.98 mV is under twice the threshold |
-| ss_cold | high | 100 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 33.22 mV is under twice the threshold |
-| ss_cold | low | 100 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 46.96 mV is under twice the threshold |
-| ss_hot | high | 33 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 56.32 mV is under twice the threshold |
-| ss_hot | high | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 45.55 mV is under twice the threshold |
-| ss_hot | high | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 33.76 mV is under twice the threshold |
-| ss_hot | high | 100 | 1 | fail | 200 of 200 | 0 of 200 | full-scale peak 24.83 mV is under twice the threshold; no noiseless crossing within 50 ns; 200 misses |
-| ss_hot | low | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 52.7 mV is under twice the threshold |
-| ss_hot | low | 100 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 35.46 mV is under twice the threshold |
-| ff_cold | high | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 56.98 mV is under twice the threshold |
-| ff_cold | high | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 42.04 mV is under twice the threshold |
-| ff_cold | high | 100 | 1 | fail | 31 of 200 | 0 of 200 | full-scale peak 30.63 mV is under twice the threshold; 31 misses |
-| ff_cold | low | 100 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 40.81 mV is under twice the threshold |
-| ff_hot | high | 22 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 53.5 mV is under twice the threshold |
-| ff_hot | high | 33 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 47.11 mV is under twice the threshold |
-| ff_hot | high | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 38.17 mV is under twice the threshold |
-| ff_hot | high | 68 | 1 | fail | 170 of 200 | 0 of 200 | full-scale peak 27.81 mV is under twice the threshold; no noiseless crossing within 50 ns; 170 misses |
-| ff_hot | high | 100 | 1 | fail | 200 of 200 | 0 of 200 | full-scale peak 19.73 mV is under twice the threshold; no noiseless crossing within 50 ns; 200 misses |
-| ff_hot | low | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 58.42 mV is under twice the threshold |
-| ff_hot | low | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 39.07 mV is under twice the threshold |
-| ff_hot | low | 100 | 1 | fail | 200 of 200 | 0 of 200 | full-scale peak 25.75 mV is under twice the threshold; no noiseless crossing within 50 ns; 200 misses |
+| tt | high | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 50.7 mV is under twice the threshold |
+| tt | high | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 37.49 mV is under twice the threshold |
+| tt | high | 100 | 1 | fail | 167 of 200 | 0 of 200 | full-scale peak 27.54 mV is under twice the threshold; no noiseless crossing within 50 ns; 167 misses |
+| tt | low | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 54.35 mV is under twice the threshold |
+| tt | low | 100 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 37.08 mV is under twice the threshold |
+| ss_cold | high | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 54.76 mV is under twice the threshold |
+| ss_cold | high | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 42.7 mV is under twice the threshold |
+| ss_cold | high | 100 | 1 | fail | 1 of 200 | 0 of 200 | full-scale peak 32.37 mV is under twice the threshold; 1 misses |
+| ss_cold | low | 100 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 45.27 mV is under twice the threshold |
+| ss_hot | high | 33 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 57.1 mV is under twice the threshold |
+| ss_hot | high | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 44.33 mV is under twice the threshold |
+| ss_hot | high | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 32.85 mV is under twice the threshold |
+| ss_hot | high | 100 | 1 | fail | 200 of 200 | 0 of 200 | full-scale peak 24.29 mV is under twice the threshold; no noiseless crossing within 50 ns; 200 misses |
+| ss_hot | low | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 49.91 mV is under twice the threshold |
+| ss_hot | low | 100 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 33.99 mV is under twice the threshold |
+| ff_cold | high | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 54.03 mV is under twice the threshold |
+| ff_cold | high | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 40.13 mV is under twice the threshold |
+| ff_cold | high | 100 | 1 | fail | 82 of 200 | 0 of 200 | full-scale peak 29.45 mV is under twice the threshold; no noiseless crossing within 50 ns; 82 misses |
+| ff_cold | low | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 56.51 mV is under twice the threshold |
+| ff_cold | low | 100 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 38.78 mV is under twice the threshold |
+| ff_hot | high | 22 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 55.67 mV is under twice the threshold |
+| ff_hot | high | 33 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 48.55 mV is under twice the threshold |
+| ff_hot | high | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 37.21 mV is under twice the threshold |
+| ff_hot | high | 68 | 1 | fail | 194 of 200 | 0 of 200 | full-scale peak 26.49 mV is under twice the threshold; no noiseless crossing within 50 ns; 194 misses |
+| ff_hot | high | 100 | 1 | fail | 200 of 200 | 0 of 200 | full-scale peak 18.93 mV is under twice the threshold; no noiseless crossing within 50 ns; 200 misses |
+| ff_hot | low | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 55.39 mV is under twice the threshold |
+| ff_hot | low | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 36.22 mV is under twice the threshold |
+| ff_hot | low | 100 | 1 | fail | 200 of 200 | 0 of 200 | full-scale peak 24.23 mV is under twice the threshold; no noiseless crossing within 50 ns; 200 misses |
 
 ## Discriminator
 
 In the pixel (rx_pixel), rx_disc sits at Z as its comparator load and gives a timing edge, HIT, on its own supply VDDD. A baseline holder keeps ZB on Z's dark level, a 5-bit DAC puts the threshold THR x 0.96 uA through R_t above ZB, and the comparator drives HIT high while Z is above the threshold, with 2 to 6 mV of hysteresis on the falling trip. For about 1 us after EN rises, RANGE changes or the supply comes up, HIT is held low and the holder runs fast. The channel takes its range from rx_disc, 5 ns after RANGE.
+
+With rx_disc as Z's only load, the full-scale train of the specification row leaves at most 9.07 % of the peak at the end of a gap (ss_hot, extracted pixel, signoff run signoff/mamut_rx_pixel.toml).
 
 ### Threshold per code
 
@@ -239,11 +242,11 @@ Extracted pixel, signoff run signoff/mamut_rx_pixel.toml (CI). Sensor current in
 
 | Corner | Code 2 (uA) | Code 10 (uA) | Code 31 (uA) |
 |---|---|---|---|
-| tt | 1.94 | 10.2 | 31.1 |
-| ss_cold | 1.7 | 9.81 | 30.8 |
-| ss_hot | 1.89 | 10.1 | 30.8 |
-| ff_cold | 1.97 | 10.3 | 31.2 |
-| ff_hot | 2.25 | 10.7 | 31.7 |
+| tt | 1.92 | 10.1 | 31.1 |
+| ss_cold | 1.7 | 9.7 | 30.5 |
+| ss_hot | 1.89 | 10.1 | 31.1 |
+| ff_cold | 1.94 | 10.1 | 31.1 |
+| ff_hot | 2.23 | 10.6 | 31.5 |
 | limits | 1.44 to 2.56 | 9.2 to 10.8 | 29.6 to 32.4 |
 
 ### Delay against overdrive
@@ -252,10 +255,10 @@ Extracted rx_disc, signoff sim signoff/rx_disc.toml disc at the five corners. Z 
 
 | Overdrive (mV) | tt (ns) | ss_cold (ns) | ss_hot (ns) | ff_cold (ns) | ff_hot (ns) |
 |---|---|---|---|---|---|
-| 5 | 3.37 | 3.74 | 4.05 | 2.76 | 3.57 |
-| 10 | 2.57 | 2.8 | 3.14 | 2.1 | 2.68 |
-| 20 | 1.96 | 2.08 | 2.41 | 1.61 | 2.03 |
-| 50 | 1.44 | 1.48 | 1.73 | 1.22 | 1.5 |
+| 5 | 3.38 | 3.74 | 4.06 | 2.77 | 3.58 |
+| 10 | 2.58 | 2.8 | 3.15 | 2.1 | 2.68 |
+| 20 | 1.96 | 2.08 | 2.41 | 1.62 | 2.04 |
+| 50 | 1.43 | 1.48 | 1.73 | 1.22 | 1.5 |
 | 100 | 1.21 | 1.22 | 1.42 | 1.05 | 1.27 |
 | 200 | 1.06 | 1.1 | 1.24 | 0.923 | 1.1 |
 
@@ -267,11 +270,11 @@ Extracted pixel, signoff sim signoff/mamut_rx_pixel.toml walk. Code 6, 7 ns puls
 
 | Corner | Walk (ns) | Delay, full (ns) | Delay, small (ns) | Noise at Z (mV rms) | Jitter, small (ps) | Jitter, full (ps) |
 |---|---|---|---|---|---|---|
-| tt | 2.85 | 5.51 | 8.36 | 1.27 | 213 | 17.6 |
-| ss_cold | 2.64 | 4.9 | 7.54 | 1.1 | 155 | 14.2 |
-| ss_hot | 3.31 | 6.9 | 10.2 | 1.21 | 183 | 19 |
-| ff_cold | 2.35 | 4.54 | 6.89 | 1.22 | 232 | 15.6 |
-| ff_hot | 3.42 | 6.7 | 10.1 | 1.04 | 223 | 19.7 |
+| tt | 2.84 | 5.55 | 8.39 | 1.26 | 220 | 17.2 |
+| ss_cold | 2.64 | 4.94 | 7.59 | 1.08 | 155 | 14.1 |
+| ss_hot | 3.34 | 6.9 | 10.2 | 1.24 | 204 | 18.6 |
+| ff_cold | 2.34 | 4.58 | 6.92 | 1.2 | 231 | 15.3 |
+| ff_hot | 3.45 | 6.71 | 10.2 | 1.09 | 261 | 19.4 |
 
 ## Plots
 
