@@ -240,17 +240,19 @@ def read_thresholds(pixel, corners):
 
 def read_pixel_train(pixel, corners):
     """(corner, residual in %) of the worst gap in the pixel's CI run, over every corner."""
-    gaps = {}
-    for where, value in read_values(pixel / "spec" / "values.csv").get("pixel_train_residual", []):
-        gaps.setdefault(where, []).append(value)
-    absent = [corner for corner in corners if corner not in gaps]
+    values = read_values(pixel / "spec" / "values.csv").get("pixel_train_residual", [])
+    absent = [corner for corner in corners if corner not in {where for where, _ in values}]
     if absent:
         raise DatasheetError(f"{shown(pixel)}: no pixel_train_residual at {', '.join(absent)}")
-    return measure.worst({corner: max(gaps[corner]) for corner in corners}, "max")
+    return worst_of(pixel_rows()["pixel_train_residual"], [entry for entry in values if entry[0] in corners])
+
+
+def pixel_rows():
+    return {row["name"]: row for row in tomllib.loads(PIXEL_CONFIG.read_text())["spec"]}
 
 
 def pixel_limits():
-    rows = {row["name"]: row for row in tomllib.loads(PIXEL_CONFIG.read_text())["spec"]}
+    rows = pixel_rows()
     return {code: (rows[f"threshold_{code}"]["min"], rows[f"threshold_{code}"]["max"]) for code in CODES}
 
 
