@@ -94,7 +94,7 @@ The crossings configuration holds four rows at five crossings of the specificati
 
 Each drawn cell also has a configuration of its own with DRC, LVS, extraction and one row. All seven pass in the CI run: the leaves' rows (bias currents, Y impedance, mirror gain, string ratio and follower gain), y_offset on rx_core (22.5 mV at worst, ff_hot, limit 30) and the 7 ns pulse on rx_channel read at Z alone (0.80075 at ff_cold). doc/leaf_crossings.md records the leaves' rows at the crossings, where the string alone misses its own 4.95 limit with 4.936 at slow, hot transistors with low resistors.
 
-The pulse bench also prints the ringing of the 7 ns pulse, measured against the level that the pulse would give at DC through the nominal 5 kOhm or 1 kOhm, so the resistors' own spread shows up as overshoot at ss corners. In the CI run the low range overshoots by at most 33.3% (ss_cold) and undershoots below its baseline by at most 5.5% (tt), and the high range overshoots by at most 12.4% (ss_hot) and undershoots by at most 0.5% (ff_cold). The low range's own transimpedance at ss_cold is 1.08 kOhm (ac bench at 1 MHz), so its pulse peaks 24% above its DC level there. The mirror's cascode gate follows M within the pulse, and the charge that its sources give up reaches X while the pulse is still on.
+The pulse bench also prints the ringing of the 7 ns pulse, measured against the level that the pulse would give at DC through the nominal 5 kOhm or 1 kOhm, so the resistors' own spread shows up as overshoot at ss corners. In the CI run the low range overshoots by at most 33.3% (ss_cold) and undershoots below its baseline by at most 5.5% (tt), and the high range overshoots by at most 12.4% (ss_hot) and undershoots by at most 0.5% (ff_cold). The low range's own transimpedance at ss_cold is 1.08 kOhm (ac bench of the same run at 1 MHz, extracted layout), so its pulse peaks 24% above its DC level there. The mirror's cascode gate follows M within the pulse, and the charge that its sources give up reaches X while the pulse is still on.
 
 ![Transimpedance over frequency at tt, ss_hot and ff_cold](doc/plots/transimpedance.png)
 
@@ -180,7 +180,7 @@ The pixel's rows are project rows in signoff/mamut_rx_pixel.toml, run on the ext
 | High-range bandwidth, rx_disc as Z's only load | at least 40 MHz | 52.2 MHz | ss_hot |
 | Train residual, full scale in both ranges (60 and 300 uA, 0.5 ns edges), rx_disc as Z's only load | 15 % | 9.07 % | ss_hot |
 
-At the five crossings (signoff/mamut_rx_pixel_crossings.toml, the same full-scale train) the pixel's train residual is at most 9.48 % (ff_hot_lowv), met.
+At the five crossings the extracted pixel's train residual, with the same full-scale train, is at most 9.48 % (ff_hot_lowv), met (`signoff run signoff/mamut_rx_pixel_crossings.toml`, the same run as CI).
 
 On its own configuration (signoff/rx_pixel.toml) the extracted pixel draws 6.691 mW at tt with no signal, against 7.2 mW. rx_disc's own configuration (signoff/rx_disc.toml) runs it alone on its extraction: 0.329 mW at tt (limit 0.6), met. Its delay at 10 mV of overdrive is 1.93 to 3.15 ns against 2 ns, and its threshold offset under mismatch is 5.22 mV sigma at tt against 2.5 mV. Both are missed and stand in signoff/pending, with the attempts in doc/attempts.md. On the schematic the delay is 1.09 to 1.88 ns, and the wiring on the comparator's output stage adds about 1 ns after extraction. ZB moves by at most 0.005 mV between code 0 and code 31, the holder's offset is 0.28 to 0.36 mV, and the kick of a HIT edge at ZB is 0.97 to 1.31 mV (disc bench of the same run).
 

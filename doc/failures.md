@@ -106,7 +106,7 @@ The train bench first drove 80 % of full scale (48 and 240 uA), and every bench 
 
 The node that lagged was the cascode gate pcas, not M. The native follower from M can pull pcas up, but only its 35 uA sink pulls it down, across the gates of both 320/1.5 cascodes. During a 300 uA pulse at fast transistors, 1.7 V and 125 C (schematic) M fell by 0.6 V while pcas did not follow, so the cascode's source rose to within 0.08 V of VDD, the mirror input went deep into triode and M swung far and slowly. The static window at 300 uA (the mirror input 0.18 V inside triode at ff_hot in `make size`, and the input loop's gain at DC 3.9 against 6.4 at rest on the extracted core) is still there, but it was not the cause: with pcas fast the low range settles to within 2.5 % at every corner and crossing.
 
-Attempts on the schematic at fast transistors, 1.7 V and 125 C (worst gap, low range and high range, full scale):
+Attempts on the schematic at fast transistors, 1.7 V and 125 C, each the train deck run on the schematic netlist that `signoff sim --schematic` writes, with the one change edited in (worst gap, low range and high range, full scale):
 
 | Change | Low range | High range |
 |---|---|---|
@@ -117,6 +117,6 @@ Attempts on the schematic at fast transistors, 1.7 V and 125 C (worst gap, low r
 | sink at 140 uA, follower 48/0.7 | 3.0 % | 6.8 % |
 | sink at 70 uA, follower 24/0.7 | 2.6 % | 5.3 % |
 
-The short cascodes lost r_x, and the strong sink alone raised the follower's VGS, which left the input cascode near triode at rest and slowed the high range. The sink now runs at 70 uA as an exact copy of the Y and X sinks, and the follower is 24/0.7, so the level shift stays where it was and only the pull-down doubles. All benches now drive exactly 20 uA into IBIAS. On the extracted core the low range leaves at most 2.2 % and the high range 8.9 % (fast transistors, 1.7 V, 125 C), and the locked corners at most 8.5 % (ss_hot, high range). The cascode gate now moves within a pulse, so the charge that the cascodes' sources give up reaches X during the pulse instead of after it. The 7 ns low-range pulse at ss_cold peaks 24 % above its DC level, against 13 % before.
+The short cascodes lost r_x, and the strong sink alone raised the follower's VGS, which left the input cascode near triode at rest and slowed the high range. The sink now runs at 70 uA as an exact copy of the Y and X sinks, and the follower is 24/0.7, so the level shift stays where it was and only the pull-down doubles. All benches now drive exactly 20 uA into IBIAS. On the extracted core (`signoff run` of signoff/mamut_rx.toml and signoff/mamut_rx_crossings.toml) the low range leaves at most 2.2 % and the high range 8.9 % (fast transistors, 1.7 V, 125 C), and the locked corners at most 8.5 % (ss_hot, high range). The cascode gate now moves within a pulse, so the charge that the cascodes' sources give up reaches X during the pulse instead of after it. The 7 ns low-range pulse at ss_cold peaks 24 % above its DC level (pulse and ac benches of that run, extracted), against 13 % when the same deck runs on the previous extracted core with exactly 20 uA.
 
 Without the 1 MOhm the discriminator's LSB current fell by the same 5 %, and code 31 fired at 29.70 uA at ss_cold against a floor of 29.57 (threshold bench on the extracted pixel, `signoff sim signoff/mamut_rx_pixel.toml threshold` at the five corners). R_t's units went from 16.04 to 16.49 um, 0.7 % longer than the string's, which puts code 31 at 30.46 to 31.54 uA.
