@@ -18,6 +18,11 @@ xsink FA NF VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=1 nf=3 ad=1.45 as=2.9 pd=0.58
 xshunt Z FG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
 
 * Miller compensation across the shunt device, series resistor for the zero
-xrcomp FG fc VSS sky130_fd_pr__res_high_po_1p41 l=3
-xccomp fc Z sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* the low range holds X through 1 kOhm, so the input device's gate capacitance from Z to X
+* puts a lagging pole and zero near 130 and 500 MHz, around the loop's crossover
+* 100 um2 of MIM (about 0.2 pF) lowers the crossover, and 3.45 kOhm (tt) puts the zero near
+* 220 MHz to lift the phase there, so both ranges keep 55 deg at rest and at full scale
+* the narrow resistor gives that value within the height of the bottom row
+xrcomp FG fc VSS sky130_fd_pr__res_high_po_0p35 l=2.5
+xccomp fc Z sky130_fd_pr__cap_mim_m3_1 w=8 l=12.5
 .ends rx_follower

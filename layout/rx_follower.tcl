@@ -8,8 +8,11 @@ set z_riser 31.2
 # the sink starts 3 um in, so X, PF and NF reach the south edge with room for the core's vias
 device sink sky130_fd_pr__nfet_01v8 3.0 3.0 w 5 l 1 nf 3 guard 1
 device shunt sky130_fd_pr__nfet_01v8_lvt 9.8 3.0 w 5 l 0.15 nf 8 guard 1
-device rcomp sky130_fd_pr__res_high_po_1p41 16.3 3.0 l 3 guard 1
-device ccomp sky130_fd_pr__cap_mim_m3_1 21.0 2.6 w 8 l 8
+# the compensation resistor's length; its end contacts sit rc_l/2 + 1.0 from its centre
+set rc_l 2.5
+device rcomp sky130_fd_pr__res_high_po_0p35 16.3 3.0 l $rc_l guard 1
+# the MIM reaches north over the input device's east end, which has only metal1 and metal2 below it
+device ccomp sky130_fd_pr__cap_mim_m3_1 21.0 2.6 w 8 l 12.5
 
 # input device, n-well on Z
 device input sky130_fd_pr__pfet_01v8_lvt 2.0 12.9 w 10 l 0.7 nf 24 guard 1
@@ -100,14 +103,15 @@ rect metal1 [strip shunt 8 0.15 8] [expr {$fg_top - 0.115}] [expr {$fg_east + 0.
 rect metal1 $fg_x [expr {$fg_bottom - 0.115}] [expr {$fg_east + 0.3}] [expr {$fg_bottom + 0.115}]
 rect metal1 $fg_east [expr {$fg_bottom - 0.115}] [expr {$fg_east + 0.3}] [expr {$fg_top + 0.115}]
 lassign [center rcomp] rx ry
-rect metal1 $fg_east [expr {$ry - 3.0}] $rx [expr {$ry - 2.5}]
+set rc_end [expr {$rc_l / 2.0 + 1.0}]
+rect metal1 $fg_east [expr {$ry - $rc_end - 0.5}] $rx [expr {$ry - $rc_end}]
 via via1 $fg_x [expr {$fg_bottom - 0.13}] [expr {$fg_x + 0.4}] [expr {$fg_bottom + 0.13}]
 rect metal2 $fg_x 0.0 [expr {$fg_x + 0.4}] [expr {$fg_bottom + 0.17}]
 pin FG metal2 $fg_x 0.0 [expr {$fg_x + 0.4}] 1.0
 ring_tie rcomp bottom 0.4
 
 # compensation: resistor top to the capacitor's top plate, up through metal4
-set fc_y [expr {$ry + 2.5}]
+set fc_y [expr {$ry + $rc_end}]
 via via1 [expr {$rx - 0.2}] [expr {$fc_y - 0.3}] [expr {$rx + 0.2}] [expr {$fc_y + 0.3}]
 via via2 [expr {$rx - 0.2}] [expr {$fc_y - 0.3}] [expr {$rx + 0.2}] [expr {$fc_y + 0.3}]
 rect metal3 [expr {$rx - 0.4}] [expr {$fc_y - 0.4}] [expr {$rx + 0.4}] [expr {$fc_y + 0.4}]

@@ -121,6 +121,7 @@ def required_inputs(ci, psr, records, plots, corners):
                    (spec / "pulse" / corner / "pulse_high.raw", "pulse run"),
                    (spec / "pulse" / corner / "pulse_low.raw", "pulse run"),
                    (spec / "pulse" / corner / "post.log", "pulse figures"),
+                   (spec / "follower" / corner / "follower.raw", "follower run"),
                    (spec / "model" / corner / "ports.json", "port runs of the model bench")]
         if psr.is_dir():
             inputs.append((psr / "spec" / "psr" / corner / "run.log", "supply-rejection run"))
@@ -388,6 +389,36 @@ def read_ac(ci, corners):
         except (measure.RawFileError, KeyError, IndexError) as error:
             raise DatasheetError(f"{path}: {error}") from None
     return found
+
+
+# the follower bench's four points, as benches/follower.sp names its vectors
+FOLLOWER_POINTS = {"high_rest": "high range, no current from Y", "high_full": "high range, 60 uA drawn from Y",
+                   "low_rest": "low range, no current from Y", "low_full": "low range, 300 uA drawn from Y"}
+
+
+def read_follower(ci, corners):
+    """{corner: {point: phase margin in deg}} from the follower bench's raw files."""
+    found = {}
+    for corner in corners:
+        path = ci / "spec" / "follower" / corner / "follower.raw"
+        try:
+            sweep = measure.read_raw(path)[0]
+            found[corner] = {point: measure.phase_margin_deg(sweep.scale, measure.injected_loop_gain(
+                sweep.vector(f"tv_{point}"), sweep.vector(f"ti_{point}"))) for point in FOLLOWER_POINTS}
+        except (measure.RawFileError, KeyError, IndexError, ValueError) as error:
+            raise DatasheetError(f"{path}: {error}") from None
+    return found
+
+
+def follower_point(margins, where, value):
+    """The range and current of the follower row's worst value, which the raw files must give as values.csv does."""
+    if where not in margins:
+        raise DatasheetError(f"the follower row's worst is at {where}, which has no follower run")
+    point = min(margins[where], key=margins[where].get)
+    if f"{margins[where][point]:.5g}" != f"{value:.5g}":
+        raise DatasheetError(f"the follower runs give {margins[where][point]:.5g} deg at {where}, "
+                             f"values.csv {value:.5g}")
+    return FOLLOWER_POINTS[point]
 
 
 def read_pulses(ci, corners):
@@ -875,6 +906,10 @@ def build(args):
     values_path, table_path = ci / "spec" / "values.csv", ci / "spec" / "table.md"
     date = datetime.datetime.fromtimestamp(values_path.stat().st_mtime, datetime.timezone.utc).date().isoformat()
     entries = spec_rows(rows, read_values(values_path), read_table(table_path), load_pending(), shown(table_path))
+    follower = read_follower(ci, names)
+    for entry in entries:
+        if entry["row"]["name"] == "follower_pm" and entry["value"] is not None:
+            entry["where"] = f"{entry['where']}, {follower_point(follower, entry['where'], entry['value'])}"
     ports = read_ports(ci, names)
     psr_figures = read_psr(psr, names)
     ringing = read_ringing(ci, names)

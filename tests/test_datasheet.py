@@ -41,6 +41,26 @@ def test_worst_record_in_both_orders():
     assert datasheet.worst_record(records[::-1], "walk_ps")[0] == "ss_hot"
 
 
+# Follower row's worst point
+
+MARGINS = {"ff_hot": {"high_rest": 101.3, "high_full": 94.3, "low_rest": 72.8, "low_full": 67.4},
+           "tt": {"high_rest": 112.6, "high_full": 105.9, "low_rest": 82.3, "low_full": 77.5}}
+
+
+def test_follower_point_names_range_and_current():
+    assert datasheet.follower_point(MARGINS, "ff_hot", 67.4) == "low range, 300 uA drawn from Y"
+
+
+def test_follower_point_that_disagrees_with_the_values_fails():
+    with pytest.raises(datasheet.DatasheetError, match="follower runs give 77.5 deg at tt, values.csv 82.3"):
+        datasheet.follower_point(MARGINS, "tt", 82.3)
+
+
+def test_follower_point_without_its_run_fails():
+    with pytest.raises(datasheet.DatasheetError, match="ss_cold, which has no follower run"):
+        datasheet.follower_point(MARGINS, "ss_cold", 80.0)
+
+
 # Values and table
 
 def test_rows_agree_with_the_table():

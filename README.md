@@ -39,7 +39,7 @@ The sensor draws its photocurrent out of Y. The shunt device carries the 70 uA q
 | rx_input | circuits/rx_input.sp | lvt PMOS pair on a 3.0 mA tail, degenerated NMOS mirror load, 4.5 kOhm gain trim, native shunt device from M to Y with 40 Ohm of source degeneration |
 | rx_mirror | circuits/rx_mirror.sp | lvt PMOS mirror from M to X with 320/1.5 cascodes whose gate follows M through a native follower on a 70 uA sink, cascoded and degenerated Y and X sinks on one gate line |
 | rx_range | circuits/rx_range.sp | five 1 kOhm res_high_po units 5.73 um wide with a dummy at each end, a 200 um NMOS gate from A to VREF with a token PMOS, the two RANGE inverters |
-| rx_follower | circuits/rx_follower.sp | super source follower, lvt PMOS input in its own n-well tied to Z, NMOS shunt at Z with Miller compensation |
+| rx_follower | circuits/rx_follower.sp | super source follower, lvt PMOS input in its own n-well tied to Z, NMOS shunt at Z with Miller compensation (3.45 kOhm and 0.2 pF), sized for both ranges |
 
 rx_core (circuits/rx_core.sp) wires the leaves and brings out the loop probe pairs AO/SG and FA/FG and the two ends of X: X, where the mirror drives and the follower senses, and XS, the string's top end. rx_channel (circuits/rx_channel.sp) joins each pair and is the product. Every MOS carries junction areas. No schematic carries a wire estimate any more, because every block is drawn.
 
@@ -54,7 +54,7 @@ Each block has a Magic script in layout/ that places the kit's own device genera
 | rx_input | 93.8 x 48.8 | pair as 24 two-finger units, ABAB mirrored about the centre, dummy finger at each end, in one n-well on the common source; load mirror the same way with dummy units; p+ ring round the cell |
 | rx_mirror | 69.2 x 100.6 | mirror fingers in pairs with end dummies; cascodes in four rows whose order swaps so both sides share one centroid; Y and X sinks and their cascodes A B B A with dummies; p+ ring round the cell |
 | rx_range | 56 x 44 | one array of seven equal units, D B B A B B D, the gate under A, its source and the string's VREF end on one wide strap; X rises straight from the A unit's top pad |
-| rx_follower | 33 x 41.2 | input device in its own n-well tied to Z, top source in a well on VDD, Miller capacitor on metal3 and metal4 |
+| rx_follower | 33 x 41.2 | input device in its own n-well tied to Z, top source in a well on VDD, Miller capacitor on metal3 and metal4, reaching over the input device's east end |
 | rx_bias | 116.1 x 44.3 | filter capacitors and the long filter resistors along the IBIAS edge, reference diode and its replicas side by side |
 | rx_core | 219.2 x 160.8 | rx_follower stacked over rx_range so that X is sensed at the string's top end; supply on metal5 and ground on metal4 |
 
@@ -68,33 +68,36 @@ The figures below are from the CI run (`.ci/run`, which calls `make check`). Eve
 |---|---|---|---|---|---|
 | Range ratio, high over low transimpedance, untrimmed | at least 4.9, at most 5.1 | 4.9295 | ss_hot | extracted layout | met |
 | Range ratio under mismatch, every fixed-seed sample, untrimmed | at least 4.9, at most 5.1 | 4.9375 | tt sample 2 | extracted layout | met |
-| High-range -3 dB bandwidth, 33 pF sensor | at least 40 MHz | 53.502 MHz | ss_hot | extracted layout | met |
-| Low-range -3 dB bandwidth, 33 pF sensor | at least 120 MHz | 77.03 MHz | ff_hot | extracted layout | missed (stretch) |
-| High-range input-referred noise at 10 MHz, 33 pF sensor, from .noise | at most 10 pA/rtHz | 8.6913 pA/rtHz | ff_hot | extracted layout | met |
-| Phase margin of the input loop, sensor 10 to 100 pF | at least 55 deg | 64.373 deg | ff_cold, 10 pF | extracted layout | met |
-| Phase margin of the super source follower loop, 0.5 pF load | at least 55 deg | 74.237 deg | ff_hot | extracted layout | met |
-| Output at the end of each gap of the 10 ns / 20 ns train, share of peak, full scale in both ranges (60 and 300 uA, 0.5 ns edges) | at most 15 % | 8.4791 % | ss_hot | extracted layout | met |
+| High-range -3 dB bandwidth, 33 pF sensor | at least 40 MHz | 50.375 MHz | ss_hot | extracted layout | met |
+| Low-range -3 dB bandwidth, 33 pF sensor | at least 120 MHz | 74.442 MHz | ff_hot | extracted layout | missed (stretch) |
+| High-range input-referred noise at 10 MHz, 33 pF sensor, from .noise | at most 10 pA/rtHz | 8.6914 pA/rtHz | ff_hot | extracted layout | met |
+| Phase margin of the input loop, sensor 10 to 100 pF | at least 55 deg | 64.439 deg | ff_cold, 10 pF | extracted layout | met |
+| Phase margin of the super source follower loop, 0.5 pF load | at least 55 deg | 67.382 deg | ff_hot, low range, 300 uA drawn from Y | extracted layout | met |
+| Output at the end of each gap of the 10 ns / 20 ns train, share of peak, full scale in both ranges (60 and 300 uA, 0.5 ns edges) | at most 15 % | 11.295 % | ss_hot | extracted layout | met |
 | Deviation from a linear fit, 0 to 60 uA, high range, share of full scale | at most 3 % | 0.13042 % | ff_hot | extracted layout | met |
 | Deviation from a linear fit, 0 to 300 uA, low range, share of full scale | at most 3 % | 0.17338 % | ss_hot | extracted layout | met |
 | Power at 1.8 V and 27 C | at most 8 mW | 6.3603 mW | tt | extracted layout | met |
 | Output DC level under mismatch, sigma (30 mV at 3 sigma), untrimmed | at most 10 mV | 5.5463 mV | tt, sigma of 30 samples | extracted layout | met (stretch) |
-| Pulse charge over nominal transimpedance, 1 to 30 ns, both ranges, RANGE switched in the run | at least 0.9, at most 1.1 | 0.94941 | tt | extracted layout | met |
-| Pulse charge over nominal transimpedance, 7 ns pulse, each range | at least 0.75, at most 1.25 | 0.80075 | ff_cold | extracted layout | met |
-| Output within 5 mV of its final level after the supply ramp | at most 5 us | 2.1641 us | ss_hot | extracted layout | met |
-| Model against transistors, input-referred noise at 10 MHz | at most 15 % | 0.73004 % | ss_hot | model against extracted layout | met |
+| Pulse charge over nominal transimpedance, 1 to 30 ns, both ranges, RANGE switched in the run | at least 0.9, at most 1.1 | 0.95112 | tt | extracted layout | met |
+| Pulse charge over nominal transimpedance, 7 ns pulse, each range | at least 0.75, at most 1.25 | 0.79817 | ff_cold | extracted layout | met |
+| Output within 5 mV of its final level after the supply ramp | at most 5 us | 2.1643 us | ss_hot | extracted layout | met |
+| Model against transistors, input-referred noise at 10 MHz | at most 15 % | 0.73581 % | ss_hot | model against extracted layout | met |
 
-The crossings configuration holds four rows at five crossings of the specification's ranges that the locked corners leave out, also on the extracted core:
+The follower row's bench runs both ranges, with no current and with full-scale current drawn from Y (60 uA in the high range, 300 uA in the low range). Its worst case is the low range at full scale; the high range keeps 94.3 deg or more.
+
+The crossings configuration holds five rows at five crossings of the specification's ranges that the locked corners leave out, also on the extracted core:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| High-range -3 dB bandwidth, 33 pF sensor, at the crossings | at least 40 MHz | 57.293 MHz | ff_hot_lowv | met |
+| High-range -3 dB bandwidth, 33 pF sensor, at the crossings | at least 40 MHz | 55.393 MHz | tt_hot_lowv | met |
 | Range ratio at the crossings | at least 4.9, at most 5.1 | 4.92 | ss_hot_rlow | met |
-| Input loop phase margin, sensor 10 to 100 pF, at the crossings | at least 55 deg | 56.878 deg | ss_cold_highv, 10 pF | met |
-| Train residual at the crossings, full scale in both ranges (60 and 300 uA, 0.5 ns edges) | at most 15 % | 8.9024 % | ff_hot_lowv | met |
+| Input loop phase margin, sensor 10 to 100 pF, at the crossings | at least 55 deg | 56.989 deg | ss_cold_highv, 10 pF | met |
+| Train residual at the crossings, full scale in both ranges (60 and 300 uA, 0.5 ns edges) | at most 15 % | 9.8674 % | ff_hot_lowv | met |
+| Follower loop phase margin, both ranges at rest and at full scale, at the crossings | at least 55 deg | 65.681 deg | ss_hot_rlow, low range, 300 uA drawn from Y | met |
 
-Each drawn cell also has a configuration of its own with DRC, LVS, extraction and one row. All seven pass in the CI run: the leaves' rows (bias currents, Y impedance, mirror gain, string ratio and follower gain), y_offset on rx_core (22.5 mV at worst, ff_hot, limit 30) and the 7 ns pulse on rx_channel read at Z alone (0.80075 at ff_cold). doc/leaf_crossings.md records the leaves' rows at the crossings, where the string alone misses its own 4.95 limit with 4.936 at slow, hot transistors with low resistors.
+Each drawn cell also has a configuration of its own with DRC, LVS, extraction and one row. All seven pass in the CI run: the leaves' rows (bias currents, Y impedance, mirror gain, string ratio and follower gain), y_offset on rx_core (22.5 mV at worst, ff_hot, limit 30) and the 7 ns pulse on rx_channel read at Z alone (0.79817 at ff_cold). doc/leaf_crossings.md records the leaves' rows at the crossings, where the string alone misses its own 4.95 limit with 4.936 at slow, hot transistors with low resistors.
 
-The pulse bench also prints the ringing of the 7 ns pulse, measured against the level that the pulse would give at DC through the nominal 5 kOhm or 1 kOhm, so the resistors' own spread shows up as overshoot at ss corners. In the CI run the low range overshoots by at most 33.3% (ss_cold) and undershoots below its baseline by at most 5.5% (tt), and the high range overshoots by at most 12.4% (ss_hot) and undershoots by at most 0.5% (ff_cold). The low range's own transimpedance at ss_cold is 1.08 kOhm (ac bench of the same run at 1 MHz, extracted layout), so its pulse peaks 24% above its DC level there. The mirror's cascode gate follows M within the pulse, and the charge that its sources give up reaches X while the pulse is still on.
+The pulse bench also prints the ringing of the 7 ns pulse, measured against the level that the pulse would give at DC through the nominal 5 kOhm or 1 kOhm, so the resistors' own spread shows up as overshoot at ss corners. In the CI run the low range overshoots by at most 30.6% (ss_hot) and undershoots below its baseline by at most 4.4% (tt), and the high range overshoots by at most 7.2% (ss_hot) and undershoots by at most 1.0% (ff_cold). Against its own transimpedance at 1 MHz (ac bench of the same run, extracted layout) the low range's pulse peaks 23% above its DC level at tt (0.974 kOhm) and 18% at ss_cold (1.08 kOhm). The mirror's cascode gate follows M within the pulse, and the charge that its sources give up reaches X while the pulse is still on.
 
 ![Transimpedance over frequency at tt, ss_hot and ff_cold](doc/plots/transimpedance.png)
 
@@ -120,15 +123,15 @@ P_beta and P_alpha are the -3 dB frequencies of the measured gains, as the paper
 
 | Corner | Noise at 10 MHz, model (pA/rtHz) | Transistors | Error | Zt at 1 MHz, model / transistors (kOhm) | High-range bandwidth, model / transistors (MHz) |
 |---|---|---|---|---|---|
-| tt | 7.295 | 7.333 | 0.51 % | 4.824 / 4.826 | 64.3 / 78.5 |
-| ss_cold | 6.408 | 6.428 | 0.32 % | 5.331 / 5.334 | 60.1 / 71.1 |
-| ss_hot | 8.207 | 8.267 | 0.73 % | 5.769 / 5.772 | 46.5 / 53.4 |
-| ff_cold | 6.683 | 6.707 | 0.36 % | 4.023 / 4.025 | 82.1 / 102.5 |
-| ff_hot | 8.651 | 8.691 | 0.46 % | 4.313 / 4.315 | 52.9 / 62.3 |
+| tt | 7.295 | 7.333 | 0.52 % | 4.824 / 4.826 | 64.7 / 72.6 |
+| ss_cold | 6.407 | 6.428 | 0.32 % | 5.331 / 5.334 | 60.6 / 65.7 |
+| ss_hot | 8.206 | 8.267 | 0.74 % | 5.769 / 5.772 | 46.7 / 50.4 |
+| ff_cold | 6.683 | 6.707 | 0.36 % | 4.023 / 4.025 | 82.5 / 95.2 |
+| ff_hot | 8.651 | 8.691 | 0.46 % | 4.313 / 4.315 | 53.1 / 60.6 |
 
-These are from the model bench in the CI run on the extracted core. The noise and the transimpedance agree closely. The model's bandwidth is 13 to 20 % low, because the current gain with a 33 pF sensor stays flat up to its -3 dB point and then falls fast, which a single pole cannot follow. The records that rest on the model are therefore on the slow side.
+These are from the model bench in the CI run on the extracted core. The noise and the transimpedance agree closely. The model's bandwidth is 7 to 13 % low, because the current gain with a 33 pF sensor stays flat up to its -3 dB point and then falls fast, which a single pole cannot follow. The records that rest on the model are therefore on the slow side.
 
-`make model` runs the bench at the five corners and then scripts/records.py, which drives the model with trapezoid pulses of 1, 7, 15 and 30 ns (0.5 ns edges) at sensors of 10 to 100 pF in both ranges, and adds 200 noise records a case, each shaped by the model's output density from a fixed seed. Walk is the shift of the 30 mV threshold crossing between a pulse whose peak is twice the threshold and a full-scale one, and jitter is the spread of the crossing time. In the model's records from `make model` on the extracted core's port runs, at tt with 33 pF and 7 ns pulses the high range gives a walk of 1.66 ns and a jitter of 141 ps at the small pulse (34 ps at full scale). A 1 ns pulse cannot reach twice the threshold at full scale with large sensors, since its charge is too small for the bandwidth, so 28 of the 240 cases are listed as failing in the datasheet.
+`make model` runs the bench at the five corners and then scripts/records.py, which drives the model with trapezoid pulses of 1, 7, 15 and 30 ns (0.5 ns edges) at sensors of 10 to 100 pF in both ranges, and adds 200 noise records a case, each shaped by the model's output density from a fixed seed. Walk is the shift of the 30 mV threshold crossing between a pulse whose peak is twice the threshold and a full-scale one, and jitter is the spread of the crossing time. In the model's records from `make model` on the extracted core's port runs, at tt with 33 pF and 7 ns pulses the high range gives a walk of 1.64 ns and a jitter of 153 ps at the small pulse (35 ps at full scale). A 1 ns pulse cannot reach twice the threshold at full scale with large sensors, since its charge is too small for the bandwidth, so 28 of the 240 cases are listed as failing in the datasheet.
 
 doc/datasheet.md is generated by `make datasheet` from the CI run's tables, the model's records and a supply-rejection run (benches/psr.sp). It holds the rows with their worst corners, the port parameters, supply rejection (3.1 uA/V at 1 MHz and 37 uA/V at 10 MHz at tt, as sensor current for 1 V on VDD, extracted layout, `signoff sim signoff/mamut_rx.toml psr` in `make datasheet`), ringing in both ranges, the records and the plots.
 
@@ -171,20 +174,20 @@ The pixel's rows are project rows in signoff/mamut_rx_pixel.toml, run on the ext
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Pulses with a wrong HIT count, codes 2, 10 and 31, RANGE switched in the run | 0 | 0 | every corner |
-| Threshold, code 2 | 1.44 to 2.56 uA | 1.699 uA (range 1.699 to 2.232) | ss_cold |
-| Threshold, code 10 | 9.2 to 10.8 uA | 10.629 uA (range 9.699 to 10.629) | ff_hot |
-| Threshold, code 31 | 29.57 to 32.43 uA | 30.464 uA (range 30.464 to 31.536) | ss_cold |
+| Threshold, code 2 | 1.44 to 2.56 uA | 1.682 uA (range 1.682 to 2.232) | ss_cold |
+| Threshold, code 10 | 9.2 to 10.8 uA | 10.574 uA (range 9.699 to 10.574) | ff_hot |
+| Threshold, code 31 | 29.57 to 32.43 uA | 30.464 uA (range 30.464 to 31.383) | ss_cold |
 | First correct HIT after EN rises, none before | 2 us | 1.410 us | ss_hot |
 | First correct HIT after the supply ramp, none before | 2 us | 1.409 us | ss_cold |
-| Kickback of the HIT edges at Z | 2 mV | 0.371 mV | ff_hot |
-| High-range bandwidth, rx_disc as Z's only load | at least 40 MHz | 52.2 MHz | ss_hot |
-| Train residual, full scale in both ranges (60 and 300 uA, 0.5 ns edges), rx_disc as Z's only load | 15 % | 9.07 % | ss_hot |
+| Kickback of the HIT edges at Z | 2 mV | 0.358 mV | ff_hot |
+| High-range bandwidth, rx_disc as Z's only load | at least 40 MHz | 49.3 MHz | ss_hot |
+| Train residual, full scale in both ranges (60 and 300 uA, 0.5 ns edges), rx_disc as Z's only load | 15 % | 11.94 % | ss_hot |
 
-At the five crossings the extracted pixel's train residual, with the same full-scale train, is at most 9.48 % (ff_hot_lowv), met (`signoff run signoff/mamut_rx_pixel_crossings.toml`, the same run as CI).
+At the five crossings the extracted pixel's train residual, with the same full-scale train, is at most 10.53 % (ff_hot_lowv), met (`signoff run signoff/mamut_rx_pixel_crossings.toml`, the same run as CI).
 
 On its own configuration (signoff/rx_pixel.toml) the extracted pixel draws 6.691 mW at tt with no signal, against 7.2 mW. rx_disc's own configuration (signoff/rx_disc.toml) runs it alone on its extraction: 0.329 mW at tt (limit 0.6), met. Its delay at 10 mV of overdrive is 1.93 to 3.15 ns against 2 ns, and its threshold offset under mismatch is 5.22 mV sigma at tt against 2.5 mV. Both are missed and stand in signoff/pending, with the attempts in doc/attempts.md. On the schematic the delay is 1.09 to 1.88 ns, and the wiring on the comparator's output stage adds about 1 ns after extraction. ZB moves by at most 0.005 mV between code 0 and code 31, the holder's offset is 0.28 to 0.36 mV, and the kick of a HIT edge at ZB is 0.97 to 1.31 mV (disc bench of the same run).
 
-The walk bench gives, on the extracted pixel at tt (`signoff sim signoff/mamut_rx_pixel.toml walk --corner tt`), code 6 and 7 ns pulses into 33 pF: a walk of 2.84 ns between a pulse of twice the threshold (8.39 ns from its start to HIT) and full scale (5.55 ns), 1.26 mV rms of noise at Z, and a jitter of 220 ps for the small pulse and 17 ps at full scale. The jitter figures are estimates, the rms noise at Z from .noise above 100 kHz over Z's slope where HIT fires, because ngspice's devices are silent in a transient.
+The walk bench gives, on the extracted pixel at tt (`signoff sim signoff/mamut_rx_pixel.toml walk --corner tt`), code 6 and 7 ns pulses into 33 pF: a walk of 2.91 ns between a pulse of twice the threshold (8.46 ns from its start to HIT) and full scale (5.55 ns), 1.16 mV rms of noise at Z, and a jitter of 186 ps for the small pulse and 17 ps at full scale. The jitter figures are estimates, the rms noise at Z from .noise above 100 kHz over Z's slope where HIT fires, because ngspice's devices are silent in a transient.
 
 ![Z and HIT at codes 2, 10 and 31 over the channel's pulses, extracted pixel at tt](doc/plots/pixel_hits.png)
 
@@ -209,7 +212,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | Configuration | What it judges |
 |---|---|
 | signoff/mamut_rx.toml | every row of the specification on the extracted rx_core at the five locked corners, the mismatch samples, the model bench, and three planted faults: the follower's n-well on VDD in the netlist and the layout (caught by the pulse row), the load mirror's degeneration shorted to VSS in the netlist and the layout, which raises the model's Y-port voltage noise (caught by the noise row), and the mirror's cascode units drawn drain-out (caught by the train residual) |
-| signoff/mamut_rx_crossings.toml | bandwidth, range ratio, loop phase margin and train residual on the extracted rx_core at five crossings: slow transistors at 125 C with low resistors, fast at -40 C with high resistors, fast and hot at 1.7 V, typical and hot at 1.7 V, slow and cold at 1.9 V |
+| signoff/mamut_rx_crossings.toml | bandwidth, range ratio, input loop phase margin, train residual and follower loop phase margin on the extracted rx_core at five crossings: slow transistors at 125 C with low resistors, fast at -40 C with high resistors, fast and hot at 1.7 V, typical and hot at 1.7 V, slow and cold at 1.9 V |
 | signoff/rx_core.toml | DRC, LVS and extraction of the whole core, and the offset of Y at rest |
 | signoff/rx_channel.toml | DRC, LVS and extraction of the top cell, and the 7 ns pulse read at Z alone |
 | signoff/mamut_rx_pixel.toml | the pixel's rows on the extracted rx_pixel at the five locked corners |

@@ -47,22 +47,22 @@ Extracted layout, signoff run signoff/mamut_rx.toml (the CI run of 2026-12-24). 
 
 | Row | Limit | Worst | Where | Status | Source |
 |---|---|---|---|---|---|
-| Range ratio, high over low transimpedance, untrimmed | at least 4.9, at most 5.1 | 4.929 | ss_hot | met | extracted layout |
+| Range ratio, high over low transimpedance, untrimmed | at least 4.9, at most 5.1 | 4.93 | ss_hot | met | extracted layout |
 | Range ratio under mismatch, every fixed-seed sample, untrimmed | at least 4.9, at most 5.1 | 4.937 | tt sample 2 | met | extracted layout |
-| High-range -3 dB bandwidth, 33 pF sensor | at least 40 MHz | 53.5 MHz | ss_hot | met | extracted layout |
-| Low-range -3 dB bandwidth, 33 pF sensor | at least 120 MHz | 77.03 MHz | ff_hot | missed (stretch) | extracted layout |
+| High-range -3 dB bandwidth, 33 pF sensor | at least 40 MHz | 50.37 MHz | ss_hot | met | extracted layout |
+| Low-range -3 dB bandwidth, 33 pF sensor | at least 120 MHz | 74.44 MHz | ff_hot | missed (stretch) | extracted layout |
 | High-range input-referred noise at 10 MHz, 33 pF sensor, from .noise | at most 10 pA/rtHz | 8.691 pA/rtHz | ff_hot | met | extracted layout |
-| Phase margin of the input loop, sensor 10 to 100 pF | at least 55 deg | 64.37 deg | ff_cold, 10 pF sensor | met | extracted layout |
-| Phase margin of the super source follower loop, 0.5 pF load | at least 55 deg | 74.24 deg | ff_hot | met | extracted layout |
-| Output at the end of each gap of the 10 ns / 20 ns train, share of peak, both ranges | at most 15 % | 8.479 % | ss_hot | met | extracted layout |
+| Phase margin of the input loop, sensor 10 to 100 pF | at least 55 deg | 64.44 deg | ff_cold, 10 pF sensor | met | extracted layout |
+| Phase margin of the super source follower loop, 0.5 pF load | at least 55 deg | 67.38 deg | ff_hot, low range, 300 uA drawn from Y | met | extracted layout |
+| Output at the end of each gap of the 10 ns / 20 ns train, share of peak, both ranges | at most 15 % | 11.29 % | ss_hot | met | extracted layout |
 | Deviation from a linear fit, 0 to 60 uA, high range, share of full scale | at most 3 % | 0.1304 % | ff_hot | met | extracted layout |
 | Deviation from a linear fit, 0 to 300 uA, low range, share of full scale | at most 3 % | 0.1734 % | ss_hot | met | extracted layout |
 | Power at 1.8 V and 27 C | at most 8 mW | 6.36 mW | tt | met | extracted layout (specified on the typical schematic) |
 | Output DC level under mismatch, sigma (30 mV at 3 sigma), untrimmed | at most 10 mV | 5.546 mV | tt, sigma of 30 samples | met (stretch) | extracted layout |
-| Pulse charge over nominal transimpedance, 1 to 30 ns, both ranges, RANGE switched in the run | at least 0.9, at most 1.1 | 0.9494 | tt | met | extracted layout |
-| Pulse charge over nominal transimpedance, 7 ns pulse, each range | at least 0.75, at most 1.25 | 0.8007 | ff_cold | met | extracted layout |
+| Pulse charge over nominal transimpedance, 1 to 30 ns, both ranges, RANGE switched in the run | at least 0.9, at most 1.1 | 0.9511 | tt | met | extracted layout |
+| Pulse charge over nominal transimpedance, 7 ns pulse, each range | at least 0.75, at most 1.25 | 0.7982 | ff_cold | met | extracted layout |
 | Output within 5 mV of its final level after the supply ramp | at most 5 us | 2.164 us | ss_hot | met | extracted layout |
-| Model against transistors, input-referred noise at 10 MHz | at most 15 % | 0.73 % | ss_hot | met | model against extracted layout |
+| Model against transistors, input-referred noise at 10 MHz | at most 15 % | 0.7358 % | ss_hot | met | model against extracted layout |
 | Configuration logic, self-checking bench against its reference model, failures | at most 0 | not measured | - | not measured | extracted layout |
 | Configuration logic, outputs unknown after reset | at most 0 | not measured | - | not measured | extracted layout |
 | Configuration logic, routed, worst setup slack at the slow corner with a 5% derate | at least 0 ns | not measured | - | not measured | extracted layout |
@@ -97,19 +97,19 @@ Extracted layout, port runs of the model bench in signoff run signoff/mamut_rx.t
 | beta0, current gain Y to X |  | 1.004 | 1.001 | 1.006 | 1.004 | 1.014 |
 | p_beta, its pole | MHz | 111.5 | 109.2 | 86.77 | 135.6 | 73.58 |
 | alpha0, voltage gain X to Z |  | 0.9632 | 0.966 | 0.9604 | 0.9648 | 0.9441 |
-| p_alpha, its pole | MHz | 492.5 | 436.6 | 400.4 | 624.3 | 571.9 |
+| p_alpha, its pole | MHz | 683.4 | 625.1 | 594.4 | 810.6 | 780.7 |
 | r_y, resistance at Y | Ohm | 71.55 | 62.26 | 93.68 | 56.63 | 101.7 |
-| r_x, resistance at X | MOhm | 2.003 | 2.6 | 1.133 | 2.537 | 1.283 |
-| C_x, capacitance at X | fF | 220.2 | 211.9 | 287.9 | 195.5 | 255.2 |
+| r_x, resistance at X | MOhm | 2.003 | 2.601 | 1.133 | 2.537 | 1.283 |
+| C_x, capacitance at X | fF | 220.7 | 212.5 | 288.7 | 195.8 | 255.6 |
 | String, high range | kOhm | 5 | 5.525 | 6.006 | 4.162 | 4.523 |
 | String capacitance, high range | fF | 122.5 | 129.4 | 130.7 | 113.8 | 114 |
 | String, low range | kOhm | 1.006 | 1.112 | 1.213 | 0.8361 | 0.9114 |
 | String capacitance, low range | fF | 12.03 | 13.1 | 13.11 | 10.96 | 10.95 |
-| High-range bandwidth, model | MHz | 64.27 | 60.14 | 46.48 | 82.08 | 52.95 |
-| High-range bandwidth, transistors | MHz | 78.51 | 71.1 | 53.38 | 102.5 | 62.33 |
-| Low-range bandwidth, model | MHz | 104.1 | 100.8 | 80.43 | 127.5 | 71.57 |
-| Low-range bandwidth, transistors | MHz | 120.4 | 118.5 | 92.7 | 146.4 | 76.84 |
-| Noise at 10 MHz, model | pA/rtHz | 7.295 | 6.407 | 8.207 | 6.683 | 8.651 |
+| High-range bandwidth, model | MHz | 64.67 | 60.58 | 46.71 | 82.53 | 53.1 |
+| High-range bandwidth, transistors | MHz | 72.59 | 65.69 | 50.36 | 95.21 | 60.63 |
+| Low-range bandwidth, model | MHz | 106.2 | 103.4 | 82.09 | 129.6 | 72.07 |
+| Low-range bandwidth, transistors | MHz | 109.2 | 103.4 | 83.36 | 134.7 | 74.14 |
+| Noise at 10 MHz, model | pA/rtHz | 7.295 | 6.407 | 8.206 | 6.683 | 8.651 |
 | Noise at 10 MHz, transistors | pA/rtHz | 7.333 | 6.428 | 8.267 | 6.707 | 8.691 |
 
 ## Supply rejection
@@ -118,11 +118,11 @@ Extracted layout, signoff sim signoff/mamut_rx.toml psr. The figure is the senso
 
 | Corner | 1 MHz (uA/V) | 10 MHz (uA/V) |
 |---|---|---|
-| tt | 3.066 | 37.26 |
-| ss_cold | 4.282 | 49.76 |
-| ss_hot | 3.914 | 44.8 |
-| ff_cold | 2.618 | 32.71 |
-| ff_hot | 3.822 | 44.53 |
+| tt | 3.069 | 37.3 |
+| ss_cold | 4.286 | 49.81 |
+| ss_hot | 3.918 | 44.84 |
+| ff_cold | 2.62 | 32.74 |
+| ff_hot | 3.825 | 44.56 |
 
 For example, 10 mV of ripple at 10 MHz on VDD at tt looks like 373 nA of sensor current, against 60 uA of full scale in the high range.
 
@@ -132,109 +132,109 @@ Extracted layout, pulse bench of signoff run signoff/mamut_rx.toml. A 7 ns pulse
 
 | Corner | High range overshoot (%) | High range undershoot (%) | Low range overshoot (%) | Low range undershoot (%) |
 |---|---|---|---|---|
-| tt | 1.28 | 0.0733 | 21 | 5.47 |
-| ss_cold | 6.77 | 0.144 | 33.3 | 2.24 |
-| ss_hot | 12.4 | 0.0416 | 32.6 | 4.13 |
-| ff_cold | 0 | 0.536 | 0.029 | 4.35 |
-| ff_hot | 0 | 0.138 | 0 | 1.87 |
+| tt | 0 | 0.631 | 19.7 | 4.4 |
+| ss_cold | 4.2 | 0.62 | 26.6 | 1.26 |
+| ss_hot | 7.17 | 0.23 | 30.6 | 2.87 |
+| ff_cold | 0 | 0.988 | 0 | 3.79 |
+| ff_hot | 0 | 0.705 | 0 | 1.64 |
 
 ## Walk and jitter
 
-Model, make model. The model (mamut_rx/model.py) drives its transfer function with each pulse and adds noise records shaped by its own output density, so every case runs on the port parameters above. Walk is the shift of the threshold crossing between the small and the full pulse, and jitter is the spread of the crossing time over the trials. In the high range the threshold is 30 mV above the rest level, the full pulse is 60 uA and the small pulse, sized in each case so that its noiseless peak is twice the threshold, is 10.4 to 190 uA. In the low range the threshold is 30 mV above the rest level, the full pulse is 300 uA and the small pulse, sized in each case so that its noiseless peak is twice the threshold, is 51.3 to 743 uA.
+Model, make model. The model (mamut_rx/model.py) drives its transfer function with each pulse and adds noise records shaped by its own output density, so every case runs on the port parameters above. Walk is the shift of the threshold crossing between the small and the full pulse, and jitter is the spread of the crossing time over the trials. In the high range the threshold is 30 mV above the rest level, the full pulse is 60 uA and the small pulse, sized in each case so that its noiseless peak is twice the threshold, is 10.4 to 190 uA. In the low range the threshold is 30 mV above the rest level, the full pulse is 300 uA and the small pulse, sized in each case so that its noiseless peak is twice the threshold, is 51.3 to 734 uA.
 
 The records cover tt, ss_cold, ss_hot, ff_cold, ff_hot, with 200 trials a case and fixed seeds 0 to 239, one a case. The table gives the values at tt and the worst over the corners where the case passes, with the corner in parentheses. Worst jitter is the larger of the two amplitudes.
 
-Note that the model's single poles roll off earlier than the channel's current gain, whose response stays flat up to its -3 dB point, so the model's high-range bandwidth sits 13 to 20 % under the transistors' (see the port parameters). The walk, the jitter and the 1 ns failures below are therefore on the slow side. A 1 ns pulse fails where even full scale cannot reach twice the threshold, because its charge is too small for the bandwidth. Its small pulse is then above full scale, which is why such cases show a negative walk.
+Note that the model's single poles roll off earlier than the channel's current gain, whose response stays flat up to its -3 dB point, so the model's high-range bandwidth sits 7.2 to 13 % under the transistors' (see the port parameters). The walk, the jitter and the 1 ns failures below are therefore on the slow side. A 1 ns pulse fails where even full scale cannot reach twice the threshold, because its charge is too small for the bandwidth. Its small pulse is then above full scale, which is why such cases show a negative walk.
 
 | Range | Sensor (pF) | Width (ns) | Walk at tt (ps) | Jitter at tt, small (ps) | Jitter at tt, full (ps) | Worst walk (ps) | Worst jitter (ps) |
 |---|---|---|---|---|---|---|---|
-| high | 10 | 1 | 144 | 14.9 | 12.5 | 185 (ss_cold) | 19.2 (ss_hot) |
-| high | 10 | 7 | 1420 | 59.4 | 13.4 | 1840 (ss_hot) | 66.3 (ss_hot) |
-| high | 10 | 15 | 1500 | 61.5 | 13.8 | 2150 (ss_hot) | 88.2 (ss_hot) |
-| high | 10 | 30 | 1500 | 55.9 | 13.5 | 2170 (ss_hot) | 96 (ss_hot) |
-| high | 22 | 1 | 107 | 30.4 | 25.4 | 147 (ss_cold) | 31.8 (ss_hot) |
-| high | 22 | 7 | 1530 | 104 | 25.2 | 1950 (ss_hot) | 108 (ff_hot) |
-| high | 22 | 15 | 1640 | 112 | 23.2 | 2340 (ss_hot) | 147 (ss_hot) |
-| high | 22 | 30 | 1640 | 104 | 23.7 | 2360 (ss_hot) | 148 (ss_hot) |
-| high | 33 | 1 | 49.5 | 41.3 | 37.9 | 75.3 (ss_cold) | 41.3 (tt) |
-| high | 33 | 7 | 1660 | 141 | 33.7 | 2070 (ss_hot) | 141 (tt) |
-| high | 33 | 15 | 1840 | 148 | 34.6 | 2610 (ss_hot) | 193 (ss_hot) |
-| high | 33 | 30 | 1840 | 158 | 34.1 | 2640 (ss_hot) | 190 (ss_hot) |
-| high | 47 | 1 | -144 | 45.5 | 56.1 | none | none |
-| high | 47 | 7 | 1890 | 148 | 35.2 | 2240 (ss_hot) | 148 (tt) |
-| high | 47 | 15 | 2340 | 172 | 42.6 | 3260 (ss_hot) | 234 (ss_hot) |
-| high | 47 | 30 | 2370 | 176 | 41.8 | 3410 (ss_hot) | 249 (ss_hot) |
-| high | 68 | 1 | -654 | 48.3 | 136 | none | none |
-| high | 68 | 7 | 2020 | 152 | 48.2 | 2250 (ss_hot) | 173 (ss_hot) |
-| high | 68 | 15 | 3030 | 221 | 51.6 | 3940 (ss_hot) | 272 (ss_hot) |
-| high | 68 | 30 | 3230 | 279 | 53.7 | 4580 (ss_hot) | 333 (ss_hot) |
-| high | 100 | 1 | none | 52.1 | 625 | none | none |
-| high | 100 | 7 | 1950 | 172 | 64 | 2110 (ss_cold) | 172 (tt) |
-| high | 100 | 15 | 3620 | 277 | 59.8 | 4370 (ss_hot) | 300 (ss_hot) |
-| high | 100 | 30 | 4390 | 337 | 65.2 | 5960 (ss_hot) | 404 (ff_hot) |
-| low | 10 | 1 | 301 | 9.57 | 4.84 | 336 (ss_cold) | 11.3 (ss_hot) |
-| low | 10 | 7 | 736 | 20.3 | 5.3 | 1000 (ss_hot) | 24.9 (ff_hot) |
-| low | 10 | 15 | 737 | 18.2 | 5.26 | 1010 (ss_hot) | 29 (ff_hot) |
-| low | 10 | 30 | 737 | 20.6 | 4.77 | 1010 (ss_hot) | 27.1 (ff_hot) |
-| low | 22 | 1 | 277 | 14.9 | 8.68 | 312 (ss_cold) | 17.4 (ss_hot) |
-| low | 22 | 7 | 853 | 45.1 | 9.29 | 1150 (ss_hot) | 53.6 (ff_hot) |
-| low | 22 | 15 | 857 | 38 | 8.97 | 1170 (ss_hot) | 55.1 (ss_hot) |
-| low | 22 | 30 | 857 | 39.4 | 8.93 | 1170 (ss_hot) | 51.1 (ss_hot) |
-| low | 33 | 1 | 240 | 17.5 | 10.8 | 264 (ss_cold) | 18.1 (ss_hot) |
-| low | 33 | 7 | 1010 | 56.2 | 11.4 | 1330 (ss_hot) | 67.1 (ff_hot) |
-| low | 33 | 15 | 1030 | 58.1 | 11.5 | 1400 (ss_hot) | 74.9 (ff_hot) |
-| low | 33 | 30 | 1030 | 61 | 12.3 | 1400 (ss_hot) | 74.8 (ss_hot) |
-| low | 47 | 1 | 132 | 15.2 | 12.5 | 176 (ss_cold) | 17.6 (ss_hot) |
-| low | 47 | 7 | 1370 | 68.7 | 12.5 | 1700 (ss_hot) | 76.1 (ss_hot) |
-| low | 47 | 15 | 1520 | 79.6 | 13.1 | 2070 (ss_hot) | 113 (ss_hot) |
-| low | 47 | 30 | 1530 | 80.5 | 14.8 | 2100 (ss_hot) | 100 (ff_hot) |
-| low | 68 | 1 | -54.6 | 15.9 | 17.5 | 36.6 (ss_cold) | 14.5 (ss_cold) |
-| low | 68 | 7 | 1690 | 79.1 | 18.7 | 1940 (ss_hot) | 90.7 (ss_hot) |
-| low | 68 | 15 | 2310 | 124 | 16.2 | 2980 (ss_hot) | 146 (ss_hot) |
-| low | 68 | 30 | 2430 | 126 | 17 | 3340 (ff_hot) | 163 (ss_hot) |
-| low | 100 | 1 | -370 | 16.5 | 36 | none | none |
-| low | 100 | 7 | 1820 | 89.8 | 23.3 | 1950 (ss_hot) | 92.2 (ss_hot) |
-| low | 100 | 15 | 3140 | 151 | 21.8 | 3750 (ss_hot) | 170 (ss_hot) |
-| low | 100 | 30 | 3730 | 169 | 21.9 | 4950 (ff_hot) | 216 (ss_hot) |
+| high | 10 | 1 | 147 | 15.9 | 13.6 | 188 (ss_cold) | 19.7 (ff_hot) |
+| high | 10 | 7 | 1390 | 62.9 | 13.8 | 1810 (ss_hot) | 70.2 (ss_hot) |
+| high | 10 | 15 | 1460 | 66.9 | 14.2 | 2110 (ss_hot) | 91.1 (ss_hot) |
+| high | 10 | 30 | 1470 | 62.1 | 14.3 | 2130 (ss_hot) | 106 (ss_hot) |
+| high | 22 | 1 | 110 | 31.5 | 26 | 150 (ss_cold) | 32.5 (ss_hot) |
+| high | 22 | 7 | 1510 | 116 | 26.2 | 1930 (ss_hot) | 116 (tt) |
+| high | 22 | 15 | 1610 | 119 | 25 | 2300 (ss_hot) | 155 (ss_hot) |
+| high | 22 | 30 | 1610 | 113 | 24.7 | 2320 (ss_hot) | 156 (ss_hot) |
+| high | 33 | 1 | 54.4 | 42.1 | 38.3 | 79.8 (ss_cold) | 42.1 (tt) |
+| high | 33 | 7 | 1640 | 153 | 35 | 2060 (ss_hot) | 159 (ss_hot) |
+| high | 33 | 15 | 1810 | 154 | 35.6 | 2580 (ss_hot) | 209 (ss_hot) |
+| high | 33 | 30 | 1810 | 165 | 35 | 2610 (ss_hot) | 201 (ss_hot) |
+| high | 47 | 1 | -130 | 47 | 56.4 | none | none |
+| high | 47 | 7 | 1890 | 156 | 37 | 2230 (ss_hot) | 156 (tt) |
+| high | 47 | 15 | 2320 | 182 | 44.9 | 3240 (ss_hot) | 244 (ss_hot) |
+| high | 47 | 30 | 2350 | 184 | 42.6 | 3390 (ss_hot) | 274 (ss_hot) |
+| high | 68 | 1 | -623 | 48.3 | 140 | none | none |
+| high | 68 | 7 | 2010 | 163 | 50.9 | 2240 (ss_hot) | 183 (ss_hot) |
+| high | 68 | 15 | 3020 | 234 | 53.3 | 3930 (ss_hot) | 297 (ss_hot) |
+| high | 68 | 30 | 3210 | 280 | 55.4 | 4560 (ss_hot) | 342 (ss_hot) |
+| high | 100 | 1 | none | 52.1 | 633 | none | none |
+| high | 100 | 7 | 1950 | 178 | 67.3 | 2110 (ss_cold) | 178 (tt) |
+| high | 100 | 15 | 3620 | 287 | 63.3 | 4360 (ss_hot) | 322 (ss_hot) |
+| high | 100 | 30 | 4380 | 344 | 68.1 | 5950 (ss_hot) | 436 (ss_hot) |
+| low | 10 | 1 | 301 | 10.9 | 5.17 | 335 (ss_cold) | 13.1 (ss_hot) |
+| low | 10 | 7 | 689 | 22.4 | 5.72 | 935 (ss_hot) | 28.2 (ff_hot) |
+| low | 10 | 15 | 690 | 20 | 5.71 | 939 (ss_hot) | 33.2 (ff_hot) |
+| low | 10 | 30 | 690 | 22.2 | 5.06 | 939 (ss_hot) | 29.8 (ff_hot) |
+| low | 22 | 1 | 279 | 17 | 9.51 | 313 (ss_cold) | 19.4 (ss_hot) |
+| low | 22 | 7 | 806 | 49.5 | 10.2 | 1080 (ss_hot) | 58.5 (ff_hot) |
+| low | 22 | 15 | 810 | 44 | 9.74 | 1100 (ss_hot) | 63.3 (ss_hot) |
+| low | 22 | 30 | 810 | 42.9 | 9.44 | 1100 (ss_hot) | 58.4 (ss_hot) |
+| low | 33 | 1 | 244 | 19.6 | 11.7 | 268 (ss_cold) | 20.7 (ss_hot) |
+| low | 33 | 7 | 966 | 64.1 | 12.2 | 1270 (ss_hot) | 75 (ff_hot) |
+| low | 33 | 15 | 983 | 66.3 | 12.5 | 1340 (ss_hot) | 86 (ff_hot) |
+| low | 33 | 30 | 983 | 67.4 | 13.1 | 1340 (ss_hot) | 84.6 (ss_hot) |
+| low | 47 | 1 | 140 | 17.1 | 13.8 | 184 (ss_cold) | 19.9 (ss_hot) |
+| low | 47 | 7 | 1330 | 81.8 | 13.3 | 1660 (ss_hot) | 88 (ss_hot) |
+| low | 47 | 15 | 1480 | 90.2 | 13.8 | 2020 (ss_hot) | 130 (ss_hot) |
+| low | 47 | 30 | 1490 | 87.8 | 15.8 | 2050 (ss_hot) | 118 (ff_hot) |
+| low | 68 | 1 | -38.7 | 17.8 | 18.9 | 50.6 (ss_cold) | 16.1 (ss_cold) |
+| low | 68 | 7 | 1680 | 86.9 | 20.1 | 1920 (ss_hot) | 105 (ss_hot) |
+| low | 68 | 15 | 2290 | 139 | 17.8 | 2950 (ss_hot) | 174 (ss_hot) |
+| low | 68 | 30 | 2400 | 145 | 18.2 | 3330 (ff_hot) | 180 (ss_hot) |
+| low | 100 | 1 | -327 | 18 | 35.3 | none | none |
+| low | 100 | 7 | 1820 | 104 | 25.6 | 1950 (ss_hot) | 111 (ss_hot) |
+| low | 100 | 15 | 3140 | 170 | 23.2 | 3740 (ss_hot) | 199 (ss_hot) |
+| low | 100 | 30 | 3710 | 189 | 24.4 | 4950 (ff_hot) | 252 (ss_hot) |
 
 28 of 240 cases fail:
 
 | Corner | Range | Sensor (pF) | Width (ns) | Status | Misses | False triggers | Reason |
 |---|---|---|---|---|---|---|---|
-| tt | high | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 50.7 mV is under twice the threshold |
-| tt | high | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 37.49 mV is under twice the threshold |
-| tt | high | 100 | 1 | fail | 167 of 200 | 0 of 200 | full-scale peak 27.54 mV is under twice the threshold; no noiseless crossing within 50 ns; 167 misses |
-| tt | low | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 54.35 mV is under twice the threshold |
-| tt | low | 100 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 37.08 mV is under twice the threshold |
-| ss_cold | high | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 54.76 mV is under twice the threshold |
-| ss_cold | high | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 42.7 mV is under twice the threshold |
-| ss_cold | high | 100 | 1 | fail | 1 of 200 | 0 of 200 | full-scale peak 32.37 mV is under twice the threshold; 1 misses |
-| ss_cold | low | 100 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 45.27 mV is under twice the threshold |
-| ss_hot | high | 33 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 57.1 mV is under twice the threshold |
-| ss_hot | high | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 44.33 mV is under twice the threshold |
-| ss_hot | high | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 32.85 mV is under twice the threshold |
-| ss_hot | high | 100 | 1 | fail | 200 of 200 | 0 of 200 | full-scale peak 24.29 mV is under twice the threshold; no noiseless crossing within 50 ns; 200 misses |
-| ss_hot | low | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 49.91 mV is under twice the threshold |
-| ss_hot | low | 100 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 33.99 mV is under twice the threshold |
-| ff_cold | high | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 54.03 mV is under twice the threshold |
-| ff_cold | high | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 40.13 mV is under twice the threshold |
-| ff_cold | high | 100 | 1 | fail | 82 of 200 | 0 of 200 | full-scale peak 29.45 mV is under twice the threshold; no noiseless crossing within 50 ns; 82 misses |
-| ff_cold | low | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 56.51 mV is under twice the threshold |
-| ff_cold | low | 100 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 38.78 mV is under twice the threshold |
-| ff_hot | high | 22 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 55.67 mV is under twice the threshold |
-| ff_hot | high | 33 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 48.55 mV is under twice the threshold |
-| ff_hot | high | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 37.21 mV is under twice the threshold |
-| ff_hot | high | 68 | 1 | fail | 194 of 200 | 0 of 200 | full-scale peak 26.49 mV is under twice the threshold; no noiseless crossing within 50 ns; 194 misses |
-| ff_hot | high | 100 | 1 | fail | 200 of 200 | 0 of 200 | full-scale peak 18.93 mV is under twice the threshold; no noiseless crossing within 50 ns; 200 misses |
-| ff_hot | low | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 55.39 mV is under twice the threshold |
-| ff_hot | low | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 36.22 mV is under twice the threshold |
-| ff_hot | low | 100 | 1 | fail | 200 of 200 | 0 of 200 | full-scale peak 24.23 mV is under twice the threshold; no noiseless crossing within 50 ns; 200 misses |
+| tt | high | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 51.06 mV is under twice the threshold |
+| tt | high | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 37.64 mV is under twice the threshold |
+| tt | high | 100 | 1 | fail | 160 of 200 | 0 of 200 | full-scale peak 27.61 mV is under twice the threshold; no noiseless crossing within 50 ns; 160 misses |
+| tt | low | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 55.74 mV is under twice the threshold |
+| tt | low | 100 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 37.81 mV is under twice the threshold |
+| ss_cold | high | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 55.28 mV is under twice the threshold |
+| ss_cold | high | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 42.95 mV is under twice the threshold |
+| ss_cold | high | 100 | 1 | fail | 1 of 200 | 0 of 200 | full-scale peak 32.48 mV is under twice the threshold; 1 misses |
+| ss_cold | low | 100 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 46.45 mV is under twice the threshold |
+| ss_hot | high | 33 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 57.73 mV is under twice the threshold |
+| ss_hot | high | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 44.6 mV is under twice the threshold |
+| ss_hot | high | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 32.96 mV is under twice the threshold |
+| ss_hot | high | 100 | 1 | fail | 200 of 200 | 0 of 200 | full-scale peak 24.33 mV is under twice the threshold; no noiseless crossing within 50 ns; 200 misses |
+| ss_hot | low | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 51.25 mV is under twice the threshold |
+| ss_hot | low | 100 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 34.67 mV is under twice the threshold |
+| ff_cold | high | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 54.38 mV is under twice the threshold |
+| ff_cold | high | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 40.28 mV is under twice the threshold |
+| ff_cold | high | 100 | 1 | fail | 67 of 200 | 0 of 200 | full-scale peak 29.52 mV is under twice the threshold; no noiseless crossing within 50 ns; 67 misses |
+| ff_cold | low | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 57.61 mV is under twice the threshold |
+| ff_cold | low | 100 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 39.37 mV is under twice the threshold |
+| ff_hot | high | 22 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 56.1 mV is under twice the threshold |
+| ff_hot | high | 33 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 48.83 mV is under twice the threshold |
+| ff_hot | high | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 37.33 mV is under twice the threshold |
+| ff_hot | high | 68 | 1 | fail | 192 of 200 | 0 of 200 | full-scale peak 26.54 mV is under twice the threshold; no noiseless crossing within 50 ns; 192 misses |
+| ff_hot | high | 100 | 1 | fail | 200 of 200 | 0 of 200 | full-scale peak 18.96 mV is under twice the threshold; no noiseless crossing within 50 ns; 200 misses |
+| ff_hot | low | 47 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 56.57 mV is under twice the threshold |
+| ff_hot | low | 68 | 1 | fail | 0 of 200 | 0 of 200 | full-scale peak 36.79 mV is under twice the threshold |
+| ff_hot | low | 100 | 1 | fail | 200 of 200 | 0 of 200 | full-scale peak 24.51 mV is under twice the threshold; no noiseless crossing within 50 ns; 200 misses |
 
 ## Discriminator
 
 In the pixel (rx_pixel), rx_disc sits at Z as its comparator load and gives a timing edge, HIT, on its own supply VDDD. A baseline holder keeps ZB on Z's dark level, a 5-bit DAC puts the threshold THR x 0.96 uA through R_t above ZB, and the comparator drives HIT high while Z is above the threshold, with 2 to 6 mV of hysteresis on the falling trip. For about 1 us after EN rises, RANGE changes or the supply comes up, HIT is held low and the holder runs fast. The channel takes its range from rx_disc, 5 ns after RANGE.
 
-With rx_disc as Z's only load, the full-scale train of the specification row leaves at most 9.07 % of the peak at the end of a gap (ss_hot, extracted pixel, signoff run signoff/mamut_rx_pixel.toml).
+With rx_disc as Z's only load, the full-scale train of the specification row leaves at most 11.9 % of the peak at the end of a gap (ss_hot, extracted pixel, signoff run signoff/mamut_rx_pixel.toml).
 
 ### Threshold per code
 
@@ -242,11 +242,11 @@ Extracted pixel, signoff run signoff/mamut_rx_pixel.toml (CI). Sensor current in
 
 | Corner | Code 2 (uA) | Code 10 (uA) | Code 31 (uA) |
 |---|---|---|---|
-| tt | 1.92 | 10.1 | 31.1 |
-| ss_cold | 1.7 | 9.7 | 30.5 |
-| ss_hot | 1.89 | 10.1 | 31.1 |
-| ff_cold | 1.94 | 10.1 | 31.1 |
-| ff_hot | 2.23 | 10.6 | 31.5 |
+| tt | 1.92 | 10.1 | 30.9 |
+| ss_cold | 1.68 | 9.7 | 30.5 |
+| ss_hot | 1.89 | 10.1 | 30.9 |
+| ff_cold | 1.94 | 10.1 | 30.9 |
+| ff_hot | 2.23 | 10.6 | 31.4 |
 | limits | 1.44 to 2.56 | 9.2 to 10.8 | 29.6 to 32.4 |
 
 ### Delay against overdrive
@@ -270,11 +270,11 @@ Extracted pixel, signoff sim signoff/mamut_rx_pixel.toml walk. Code 6, 7 ns puls
 
 | Corner | Walk (ns) | Delay, full (ns) | Delay, small (ns) | Noise at Z (mV rms) | Jitter, small (ps) | Jitter, full (ps) |
 |---|---|---|---|---|---|---|
-| tt | 2.84 | 5.55 | 8.39 | 1.26 | 220 | 17.2 |
-| ss_cold | 2.64 | 4.94 | 7.59 | 1.08 | 155 | 14.1 |
-| ss_hot | 3.34 | 6.9 | 10.2 | 1.24 | 204 | 18.6 |
-| ff_cold | 2.34 | 4.58 | 6.92 | 1.2 | 231 | 15.3 |
-| ff_hot | 3.45 | 6.71 | 10.2 | 1.09 | 261 | 19.4 |
+| tt | 2.91 | 5.55 | 8.46 | 1.16 | 186 | 17.4 |
+| ss_cold | 2.73 | 4.91 | 7.63 | 0.986 | 132 | 14.3 |
+| ss_hot | 3.33 | 6.9 | 10.2 | 1.14 | 174 | 18.9 |
+| ff_cold | 2.42 | 4.58 | 7.01 | 1.1 | 197 | 15.4 |
+| ff_hot | 3.5 | 6.75 | 10.2 | 1.04 | 241 | 19.9 |
 
 ## Plots
 

@@ -120,3 +120,20 @@ Attempts on the schematic at fast transistors, 1.7 V and 125 C, each the train d
 The short cascodes lost r_x, and the strong sink alone raised the follower's VGS, which left the input cascode near triode at rest and slowed the high range. The sink now runs at 70 uA as an exact copy of the Y and X sinks, and the follower is 24/0.7, so the level shift stays where it was and only the pull-down doubles. All benches now drive exactly 20 uA into IBIAS. On the extracted core (`signoff run` of signoff/mamut_rx.toml and signoff/mamut_rx_crossings.toml) the low range leaves at most 2.2 % and the high range 8.9 % (fast transistors, 1.7 V, 125 C), and the locked corners at most 8.5 % (ss_hot, high range). The cascode gate now moves within a pulse, so the charge that the cascodes' sources give up reaches X during the pulse instead of after it. The 7 ns low-range pulse at ss_cold peaks 24 % above its DC level (pulse and ac benches of that run, extracted), against 13 % when the same deck runs on the previous extracted core with exactly 20 uA.
 
 Without the 1 MOhm the discriminator's LSB current fell by the same 5 %, and code 31 fired at 29.70 uA at ss_cold against a floor of 29.57 (threshold bench on the extracted pixel, `signoff sim signoff/mamut_rx_pixel.toml threshold` at the five corners). R_t's units went from 16.04 to 16.49 um, 0.7 % longer than the string's, which puts code 31 at 30.46 to 31.54 uA.
+
+## Follower loop phase margin in the low range
+The follower bench tied RANGE high and drew no current from Y, so its row measured the high range at rest alone (74.2 deg at ff_hot). Run in both ranges, at rest and with full-scale current drawn from Y, the extracted core had 39.7 deg at ff_hot in the low range with 300 uA, and 47.9 to 48.8 deg at ff_cold, ss_hot and tt (`signoff sim signoff/mamut_rx.toml follower` at the five corners, the bench as it is now). The high range kept 69 deg or more.
+
+In the low range X sits on 1 kOhm. The input device's gate capacitance from Z to X (240/0.7) then splits Z's swing with X's own capacitance in a lagging pole and zero that land around the loop's crossover, 280 MHz at ff_hot, where in the high range they sit well below it. The Miller network across the shunt (0.97 kOhm in series with 8 x 8 um of MIM) had been sized in the high range alone.
+
+Attempts on the extracted core, with the compensation's values edited into its netlist and the follower, train and ac decks rerun (resistances at tt and 27 C; worst margin over the five corners and four points; train residual and high-range bandwidth at ss_hot):
+
+| Change | Follower margin | Train residual | bw_high |
+|---|---|---|---|
+| as built, 0.97 kOhm (1p41, l=3), MIM 8 x 8 | 40.4 deg | 8.5 % | 53.5 MHz |
+| shunt device twice as wide | 41.9 deg | 8.4 % | 53.9 MHz |
+| 3.95 kOhm (0p35, l=3), MIM 8 x 8 | 55.2 deg | 9.7 % | 51.5 MHz |
+| 3.95 kOhm, MIM 8 x 10 | 61.5 deg | 10.5 % | 50.8 MHz |
+| 3.45 kOhm (0p35, l=2.5), MIM 8 x 12.5 | 67.4 deg | 11.3 % | 50.4 MHz |
+
+The last is drawn: the narrow resistor fits the bottom row's height, and the MIM reaches north over the input device on metal3. Each degree costs about 0.1 % of train residual, because a slower follower bootstraps the input device's gate capacitance less at X. On the drawn and extracted core (`signoff run signoff/mamut_rx.toml`) the follower keeps 67.4 deg at ff_hot, low range, 300 uA, and 94.3 deg or more in the high range; the train residual is 11.3 % (ss_hot) and bw_high 50.4 MHz (ss_hot). The crossings configuration now also runs the follower bench: 65.7 deg at slow, hot transistors with low resistors. The schematic's X pole in `make size` now reads Cx as 0.28 pF at ss_hot (0.24 before), and the 7 ns low-range pulse peaks 23 % above its own DC level at tt and 18 % at ss_cold (pulse and ac benches of the same run), against 24 % at ss_cold before.
