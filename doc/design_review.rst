@@ -178,4 +178,9 @@ The plan's section on the leading-edge discriminator was reviewed before rx_disc
      - After power-up or an EN edge the holder takes 10 to 150 us to acquire, with HIT held high.
      - medium
      - The one-shot also fires on EN rising and at power-up, holds HIT low and runs the holder's fast OTA for about 1 us. The fast OTA's loads are regular-Vt, since lvt ones leaked into the holder's capacitor node at ff_hot (doc/failures.md).
-     - acquisition rows, extracted, every corner: first correct HIT 1.21 to 1.41 us after EN rises and 1.01 to 1.41 us after the supply ramp, with no HIT before it and every later pulse firing once.
+     - acquisition rows, extracted, every corner: first correct HIT 1.21 to 1.41 us after EN rises and 1.01 to 1.41 us after the end of a 1 us supply ramp, with no HIT before it and every later pulse firing once.
+   * - D6
+     - Documents claimed a slow-side model walk and HIT within about 1 us of power-up.
+     - low
+     - Records' walk is no timing bound; the power-up row names its 1 us ramp, and a 10 ns ramp fails it.
+     - No run; documents only.

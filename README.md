@@ -129,7 +129,7 @@ P_beta and P_alpha are the -3 dB frequencies of the measured gains, as the paper
 | ff_cold | 6.683 | 6.707 | 0.36 % | 4.023 / 4.025 | 82.5 / 95.2 |
 | ff_hot | 8.651 | 8.691 | 0.46 % | 4.313 / 4.315 | 53.1 / 60.6 |
 
-These are from the model bench in the CI run on the extracted core. The noise and the transimpedance agree closely. The model's bandwidth is 7 to 13 % low, because the current gain with a 33 pF sensor stays flat up to its -3 dB point and then falls fast, which a single pole cannot follow. The records that rest on the model are therefore on the slow side.
+These are from the model bench in the CI run on the extracted core. The noise and the transimpedance agree closely. The model's bandwidth is 7 to 13 % low, because the current gain with a 33 pF sensor stays flat up to its -3 dB point and then falls fast, which a single pole cannot follow. The records' walk is smaller than the channel's on transistors, so it is no bound for a timing budget.
 
 `make model` runs the bench at the five corners and then scripts/records.py, which drives the model with trapezoid pulses of 1, 7, 15 and 30 ns (0.5 ns edges) at sensors of 10 to 100 pF in both ranges, and adds 200 noise records a case, each shaped by the model's output density from a fixed seed. Walk is the shift of the 30 mV threshold crossing between a pulse whose peak is twice the threshold and a full-scale one, and jitter is the spread of the crossing time. In the model's records from `make model` on the extracted core's port runs, at tt with 33 pF and 7 ns pulses the high range gives a walk of 1.64 ns and a jitter of 153 ps at the small pulse (35 ps at full scale). A 1 ns pulse cannot reach twice the threshold at full scale with large sensors, since its charge is too small for the bandwidth, so 28 of the 240 cases are listed as failing in the datasheet.
 
@@ -147,7 +147,7 @@ The pixel (rx_pixel, circuits/rx_pixel.sp) is the channel with a leading-edge di
      +--> 3.5 MHz filter --> holder OTA --> CB --> M2 sink --> ZB --R_t--> ZT --> comparator -  |
                  ^ fast while ACQ      4 pF Miller cap CB-ZB       ^                        ACQ holds HIT low
                                              5-bit DAC, THR[4:0] x 0.96 uA (PMOS, from VDD, steered ZT or ZB)
- EN, RANGE --> one-shot --> ACQ for about 1 us after EN rises, RANGE changes or the supply comes up
+ EN, RANGE --> one-shot --> ACQ for about 1 us after EN rises or RANGE changes, and at power-up
            --> RCORE, RANGE 5 ns later, to the channel's range gate
 ```
 
@@ -178,10 +178,12 @@ The pixel's rows are project rows in signoff/mamut_rx_pixel.toml, run on the ext
 | Threshold, code 10 | 9.2 to 10.8 uA | 10.574 uA (range 9.699 to 10.574) | ff_hot |
 | Threshold, code 31 | 29.57 to 32.43 uA | 30.464 uA (range 30.464 to 31.383) | ss_cold |
 | First correct HIT after EN rises, none before | 2 us | 1.410 us | ss_hot |
-| First correct HIT after the supply ramp, none before | 2 us | 1.409 us | ss_cold |
+| First correct HIT after the end of a 1 us supply ramp, none before | 2 us | 1.409 us | ss_cold |
 | Kickback of the HIT edges at Z | 2 mV | 0.358 mV | ff_hot |
 | High-range bandwidth, rx_disc as Z's only load | at least 40 MHz | 49.3 MHz | ss_hot |
 | Train residual, full scale in both ranges (60 and 300 uA, 0.5 ns edges), rx_disc as Z's only load | 15 % | 11.94 % | ss_hot |
+
+The power-up row holds for the 1 us ramp of VDD and VDDD that benches/acquire_power.sp drives, with IBIAS and VREF present from the start, and its time runs from the end of that ramp. After the supply comes up, HIT stays low until the discriminator's bias line has settled, which is longer than the one-shot's 1 us. After a 10 ns supply ramp the first HIT comes later than 2 us, and the row fails.
 
 At the five crossings the extracted pixel's train residual, with the same full-scale train, is at most 10.53 % (ff_hot_lowv), met (`signoff run signoff/mamut_rx_pixel_crossings.toml`, the same run as CI).
 

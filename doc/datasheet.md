@@ -144,7 +144,7 @@ Model, make model. The model (mamut_rx/model.py) drives its transfer function wi
 
 The records cover tt, ss_cold, ss_hot, ff_cold, ff_hot, with 200 trials a case and fixed seeds 0 to 239, one a case. The table gives the values at tt and the worst over the corners where the case passes, with the corner in parentheses. Worst jitter is the larger of the two amplitudes.
 
-Note that the model's single poles roll off earlier than the channel's current gain, whose response stays flat up to its -3 dB point, so the model's high-range bandwidth sits 7.2 to 13 % under the transistors' (see the port parameters). The walk, the jitter and the 1 ns failures below are therefore on the slow side. A 1 ns pulse fails where even full scale cannot reach twice the threshold, because its charge is too small for the bandwidth. Its small pulse is then above full scale, which is why such cases show a negative walk.
+Note that the model's single poles roll off earlier than the channel's current gain, whose response stays flat up to its -3 dB point, so the model's high-range bandwidth sits 7.2 to 13 % under the transistors' (see the port parameters). The records' walk is smaller than the channel's on transistors, so it is no bound for a timing budget. A 1 ns pulse fails where even full scale cannot reach twice the threshold, because its charge is too small for the bandwidth. Its small pulse is then above full scale, which is why such cases show a negative walk.
 
 | Range | Sensor (pF) | Width (ns) | Walk at tt (ps) | Jitter at tt, small (ps) | Jitter at tt, full (ps) | Worst walk (ps) | Worst jitter (ps) |
 |---|---|---|---|---|---|---|---|
@@ -232,7 +232,7 @@ Note that the model's single poles roll off earlier than the channel's current g
 
 ## Discriminator
 
-In the pixel (rx_pixel), rx_disc sits at Z as its comparator load and gives a timing edge, HIT, on its own supply VDDD. A baseline holder keeps ZB on Z's dark level, a 5-bit DAC puts the threshold THR x 0.96 uA through R_t above ZB, and the comparator drives HIT high while Z is above the threshold, with 2 to 6 mV of hysteresis on the falling trip. For about 1 us after EN rises, RANGE changes or the supply comes up, HIT is held low and the holder runs fast. The channel takes its range from rx_disc, 5 ns after RANGE.
+In the pixel (rx_pixel), rx_disc sits at Z as its comparator load and gives a timing edge, HIT, on its own supply VDDD. A baseline holder keeps ZB on Z's dark level, a 5-bit DAC puts the threshold THR x 0.96 uA through R_t above ZB, and the comparator drives HIT high while Z is above the threshold, with 2 to 6 mV of hysteresis on the falling trip. For about 1 us after EN rises or RANGE changes, HIT is held low and the holder runs fast. After the supply comes up, HIT stays low until the discriminator's bias line has settled, which takes longer: the pixel's power-up row holds after a 1 us supply ramp, but after a 10 ns ramp the first HIT comes later than 2 us and that row fails. The channel takes its range from rx_disc, 5 ns after RANGE.
 
 With rx_disc as Z's only load, the full-scale train of the specification row leaves at most 11.9 % of the peak at the end of a gap (ss_hot, extracted pixel, signoff run signoff/mamut_rx_pixel.toml).
 
