@@ -50,15 +50,12 @@ def ac(folder):
 
 
 def margins(folder, name):
-    sweep = plots(folder, name, 1)[0]
     # in the order the deck wrote them
-    names = (variable.removeprefix("v(").removesuffix(")") for variable in sweep.variables)
-    points = [name[3:] for name in names if name.startswith("tv_")]
-    if not points:
+    found = measure.injected_margins(plots(folder, name, 1)[0])
+    if not found:
         raise measure.RawFileError(f"{folder / name}: no tv_ vectors")
-    for point in points:
-        loop = measure.injected_loop_gain(sweep.vector(f"tv_{point}"), sweep.vector(f"ti_{point}"))
-        yield "pm_deg", measure.phase_margin_deg(sweep.scale, loop)
+    for margin in found.values():
+        yield "pm_deg", margin
 
 
 def loop(folder):

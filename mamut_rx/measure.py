@@ -237,6 +237,15 @@ def phase_margin_deg(freq, loop_gain):
     return float(180 + phase[index] + fraction * (phase[index + 1] - phase[index]))
 
 
+def injected_margins(sweep):
+    """{point: phase margin in deg} for each tv_POINT / ti_POINT pair of injections in a sweep, in written order."""
+    names = (variable.removeprefix("v(").removesuffix(")") for variable in sweep.variables)
+    points = [name[3:] for name in names if name.startswith("tv_")]
+    return {point: phase_margin_deg(sweep.scale, injected_loop_gain(sweep.vector(f"tv_{point}"),
+                                                                    sweep.vector(f"ti_{point}")))
+            for point in points}
+
+
 # Transfer curves
 
 def linearity_pct(x, y):

@@ -402,11 +402,11 @@ def read_follower(ci, corners):
     for corner in corners:
         path = ci / "spec" / "follower" / corner / "follower.raw"
         try:
-            sweep = measure.read_raw(path)[0]
-            found[corner] = {point: measure.phase_margin_deg(sweep.scale, measure.injected_loop_gain(
-                sweep.vector(f"tv_{point}"), sweep.vector(f"ti_{point}"))) for point in FOLLOWER_POINTS}
+            found[corner] = measure.injected_margins(measure.read_raw(path)[0])
         except (measure.RawFileError, KeyError, IndexError, ValueError) as error:
             raise DatasheetError(f"{path}: {error}") from None
+        if set(found[corner]) != set(FOLLOWER_POINTS):
+            raise DatasheetError(f"{path}: points {', '.join(found[corner])}, not {', '.join(FOLLOWER_POINTS)}")
     return found
 
 
@@ -790,9 +790,9 @@ def records_section(records, bandwidth_shortfall):
              "Note that the model's single poles roll off earlier than the channel's current gain, whose response "
              "stays flat up to its -3 dB point, so the model's high-range bandwidth sits "
              f"{number(bandwidth_shortfall[0], 2)} to {number(bandwidth_shortfall[1], 2)} % under the "
-             "transistors' (see the port parameters). The records' walk is smaller than the channel's on transistors, "
-             "so it is no bound for a timing budget. A 1 ns pulse fails where even full scale cannot reach twice the threshold, because "
-             "its charge is too small for the bandwidth. Its small pulse is then above full scale, which is why "
+             "transistors' (see the port parameters). The records' walk is smaller than the channel's on "
+             "transistors, so it is no bound for a timing budget. A 1 ns pulse fails where even full scale cannot "
+             "reach twice the threshold, because its charge is too small for the bandwidth. Its small pulse is then above full scale, which is why "
              "such cases show a negative walk.", "",
              *table(("Range", "Sensor (pF)", "Width (ns)", "Walk at tt (ps)", "Jitter at tt, small (ps)",
                      "Jitter at tt, full (ps)", "Worst walk (ps)", "Worst jitter (ps)"), rows), ""]
@@ -849,7 +849,8 @@ def discriminator_section(thresholds, limits, delays, walk, train, corners):
         "of hysteresis on the falling trip. For about 1 us after EN rises or RANGE changes, HIT is held low and "
         "the holder runs fast. After the supply comes up, HIT stays low until the discriminator's bias line has "
         "settled, which takes longer: the pixel's power-up row holds after a 1 us supply ramp, but after a 10 ns "
-        "ramp the first HIT comes later than 2 us and that row fails. The channel takes its range from rx_disc, 5 ns after RANGE.", "",
+        "ramp the first HIT comes later than 2 us and that row fails. The channel takes its range from rx_disc, "
+        "5 ns after RANGE.", "",
         f"With rx_disc as Z's only load, the full-scale train of the specification row leaves at most "
         f"{number(train[1], 3)} % of the peak at the end of a gap ({train[0]}, extracted pixel, {PIXEL_RUN}).", "",
         "### Threshold per code", "",
