@@ -183,7 +183,7 @@ The pixel's rows are project rows in signoff/mamut_rx_pixel.toml, run on the ext
 | High-range bandwidth, rx_disc as Z's only load | at least 40 MHz | 49.3 MHz | ss_hot |
 | Train residual, full scale in both ranges (60 and 300 uA, 0.5 ns edges), rx_disc as Z's only load | 15 % | 11.94 % | ss_hot |
 
-The power-up row holds for the 1 us ramp of VDD and VDDD that benches/acquire_power.sp drives, with IBIAS and VREF present from the start, and its time runs from the end of that ramp. After the supply comes up, HIT stays low until the discriminator's bias line has settled, which is longer than the one-shot's 1 us. After a 10 ns supply ramp the first HIT comes later than 2 us, and the row fails.
+The power-up row holds for the 1 us ramp of VDD and VDDD that benches/acquire_power.sp drives, with IBIAS and VREF present from the start, and its time runs from the end of that ramp. After the supply comes up, HIT stays low until the discriminator's bias line has settled, which is longer than the one-shot's 1 us. After a 10 ns supply ramp the first HIT comes later than 2 us, and the row fails: 2.11 us after the ramp at tt, in a one-off run of the extracted pixel with benches/acquire_power.sp's ramps set to 10 ns and its pulses starting 0.1 us after the ramp (not part of CI), with no HIT before it.
 
 At the five crossings the extracted pixel's train residual, with the same full-scale train, is at most 10.53 % (ff_hot_lowv), met (`signoff run signoff/mamut_rx_pixel_crossings.toml`, the same run as CI).
 
