@@ -23,6 +23,9 @@ let high = (1.3*code + 0.5)*1e-6
 let step = 0
 while step < 7
   let height = (low + high)/2
+  * reset, so each try solves its operating point afresh: seeded with the last try's fired state,
+  * the one-shot settled with HIT at 0.78 V and the next try fired at a lower height
+  reset
   alter @isens[pulse] = [ 0 $&height 30n 0.5n 0.5n 30n 1 ]
   tran 0.1n 90n 0 0.1n
   meas tran hit_top max v(hit)

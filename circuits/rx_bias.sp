@@ -19,11 +19,17 @@ xrpt ptd PT VSS sky130_fd_pr__res_high_po_0p35 l=110
 xcpt VDD PT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * NMOS cascode line, 20 uA
-* replica of the sink cascode at its current density over 18 kOhm, so the sink drains sit near 0.36 V
-* 0.32 V left the sinks at the edge of saturation at ss_hot
+* the replica's resistor is a copy of the reference's, so its drop tracks the sinks' 2.7 kOhm
+* over resistor corner and temperature; twice that (18 kOhm) lifted the sink drains to 0.50 V
+* with high resistors at 125 C and put the X sink cascode in triode, where its gate-drain
+* capacitance on X cut the high-range bandwidth to 38.8 MHz at ff, 1.9 V, 125 C
+* one 2.6/1 finger runs the replica at about 6.6 times the cascode's current density, so its
+* VGS exceeds the cascode's by a share of VDSAT that grows at 125 C as the sinks' does
+* the sink drains sit 0.34 V at tt, 0.15 V above the degeneration (extracted); the thinnest
+* margins are the sinks at ss_cold and the X sink cascode at ff, 1.9 V, 125 C, high resistors
 xnc_src NC ptd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnc_rep NC NC ncs VSS sky130_fd_pr__nfet_01v8 w=22.8 l=1 nf=2 ad=3.31 as=6.61 pd=0.58 ps=24
-xrnc ncs VSS VSS sky130_fd_pr__res_high_po_0p35 l=17.2
+xnc_rep NC NC ncs VSS sky130_fd_pr__nfet_01v8 w=2.6 l=1 ad=0.754 as=0.754 pd=6.78 ps=6.78
+xrnc ncs VSS VSS sky130_fd_pr__res_high_po_0p35 l=8.6
 
 * mirror cascode follower sink line, filtered
 * a second copy of the sink line, so the 70 uA cascode follower sink tracks the Y and X sinks

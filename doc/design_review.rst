@@ -97,22 +97,22 @@ A later review read the plan for the drawn core, its sign-off and the model agai
      - The drawn AO adds 70 to 90 fF, and the thinnest loop case (ff_cold with high resistors, 10 pF, 57.4 degrees) was never run on the extracted core.
      - high
      - Before drawing, a 3.0 mA tail, 40 Ohm of shunt degeneration and a new trim. The run showed that the thin case is at full scale, where extra AO load raises the margin, and that slow, cold transistors at 1.9 V with high resistors sit lower. The crossings configuration now runs on the extracted core.
-     - Crossings run on the schematic before drawing: 64.7 degrees at ff_cold with high resistors and 10 pF, 60.0 at ss_cold at 1.9 V. Extracted: 60.7 and 57.0 there (AO carries 95 fF of wiring), and loop_pm at least 64.4 at the locked corners.
+     - Crossings run on the schematic before drawing: 64.7 degrees at ff_cold with high resistors and 10 pF, 60.0 at ss_cold at 1.9 V. Extracted: 60.4 and 57.3 there (AO carries 95 fF of wiring), and loop_pm at least 64.3 at the locked corners.
    * - L2
      - A fault that patches only the follower netlist no longer reaches the simulation once the extracted core is signed off.
      - high
      - follower_well_on_vdd patches the netlist and layout/rx_follower.tcl together, with ``make layout`` as its build step. The layout fault is the mirror's cascode units drawn drain-out, which LVS cannot see, aimed at the train bench, which reads Z alone.
-     - CI run, faults check 3 of 3: the follower well caught by the pulse row, the cascodes by the train residual (18.8% at ss_hot against 11.3%), and the model-moving fault (the load mirror's degeneration shorted, which raises the Y-port voltage noise) by the noise row (10.52 pA/rtHz at ff_hot against 8.69). A single model-bench run of the patched copy at ff_hot gives a Y-port voltage noise of 3.74 nV/rtHz at 10 MHz against 2.54, and the model then reads 10.38 pA/rtHz.
+     - CI run, faults check 3 of 3: the follower well caught by the pulse row, the cascodes by the train residual (18.7% at ss_hot against 11.1%), and the model-moving fault (the load mirror's degeneration shorted, which raises the Y-port voltage noise) by the noise row (10.51 pA/rtHz at ff_hot against 8.68). A single model-bench run of the patched copy at ff_hot gives a Y-port voltage noise of 3.74 nV/rtHz at 10 MHz against 2.54, and the model then reads 10.38 pA/rtHz.
    * - L3
      - The model's X-port runs cannot separate the conveyor from the string while the string is tied to X inside rx_core.
      - high
      - rx_core brings out X and the string's top end XS as two ports, joined in rx_channel. The ac bench probes X as xdut.x.
-     - rx_core and rx_channel pass LVS with the split ports (CI run). The model bench in the CI run holds XS at VREF and off X, takes the string from its own run and adds it back once: r_x 1.13 MOhm, C_x 289 fF and the string 6.01 kOhm at ss_hot, with the model's transimpedance at 1 MHz 5.769 kOhm against the channel's 5.772 and its noise 8.21 against 8.27 pA/rtHz. The model's high-range bandwidth is 46.7 MHz there against the ac bench's 50.4, because a single pole stands in for the current gain.
+     - rx_core and rx_channel pass LVS with the split ports (CI run). The model bench in the CI run holds XS at VREF and off X, takes the string from its own run and adds it back once: r_x 1.12 MOhm, C_x 262 fF and the string 6.01 kOhm at ss_hot, with the model's transimpedance at 1 MHz 5.769 kOhm against the channel's 5.772 and its noise 8.18 against 8.24 pA/rtHz. The model's high-range bandwidth is 48.5 MHz there against the ac bench's 52.5, because a single pole stands in for the current gain.
    * - L4
      - The drawn core is not the product, and its loops close only as ideal nodes.
      - medium
      - rx_channel is drawn as a thin top cell over rx_core with the AO to SG and FA to FG straps and the X to XS join, with its own configuration.
-     - CI run, signoff/rx_channel.toml: zero DRC errors, LVS match, pulse gain 0.79817 at ff_cold read at Z alone.
+     - CI run, signoff/rx_channel.toml: zero DRC errors, LVS match, pulse gain 0.79809 at ff_cold read at Z alone.
    * - L5
      - Capacitance-only extraction cannot see the route resistance that sets the range ratio.
      - medium
@@ -132,12 +132,17 @@ A later review read the plan for the drawn core, its sign-off and the model agai
      - Full-scale low-range train at ff, 1.7 V, 125 C: 33 % residual, hidden by 80 % pulses and 1 MOhm at IBIAS.
      - high
      - Cascode-gate follower and sink doubled, benches drive exactly 20 uA.
-     - Crossings run: 9.9 % at ff_hot_lowv.
+     - Crossings run: 9.8 % at ff_hot_lowv.
    * - L9
      - Follower loop measured in the high range only: 39.7 deg in the low range at ff_hot, 300 uA.
      - high
      - Miller resistor 3.45 kOhm, MIM 0.2 pF; bench runs both ranges.
      - CI run: 67.4 deg (ff_hot, low range, 300 uA).
+   * - L10
+     - High range at ff, 1.9 V, 125 C, high resistors: 38.8 MHz, train 14.8 %; X sink cascode in triode.
+     - high
+     - Cascode-line replica over the reference's 9 kOhm, one 2.6/1 finger.
+     - Crossings run: 49.1 MHz, 12.4 %; pixel 13.1 %.
 
 
 Review of the discriminator plan
@@ -158,7 +163,7 @@ The plan's section on the leading-edge discriminator was reviewed before rx_disc
      - The holder's slow OTA cannot sink the DAC current into its capacitor node, so ZB rises and HIT never fires.
      - high
      - ZB is driven by a common-source sink whose gate the holder's OTA sets through a 4 pF Miller capacitor, and every DAC unit flows into ZB whatever the code, so the sink's current is fixed. A first cut with a flipped voltage follower rang at ZB (doc/failures.md).
-     - Threshold rows at codes 2, 10 and 31, extracted, every corner: 1.682 to 2.232, 9.699 to 10.574 and 30.464 to 31.383 uA, all met. ZB moves by at most 0.005 mV from code 0 to code 31 (disc bench, extracted rx_disc, every corner).
+     - Threshold rows at codes 2, 10 and 31, extracted, every corner: 1.682 to 2.232, 9.699 to 10.574 and 30.311 to 31.383 uA, all met. ZB moves by at most 0.005 mV from code 0 to code 31 (disc bench, extracted rx_disc, every corner).
    * - D2
      - A RANGE edge lifts Z for about 1.5 ns and fires a HIT at code 2.
      - high

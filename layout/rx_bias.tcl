@@ -88,8 +88,8 @@ foreach {name key w nf device_height} {
 set x 9.6
 foreach {name kind size} {
     xnf_diode nmos {6 1}
-    xrnc res {8.6 2}
-    xnc_rep nmos {11.4 2}
+    xrnc res {8.6 1}
+    xnc_rep nmos {2.6 1}
     xrref res {8.6 1}
     xref nmos {11.4 1}
     xrpt_sink res {2.9 1}
@@ -183,12 +183,17 @@ foreach {res mos l} {xrref xref 8.6 xrpt_sink xpt_sink 2.9 xrpf_sink xpf_sink 8.
     rect metal1 [expr {$rx - 0.125}] [expr {$y - 0.2}] [expr {[strip_x $n_x($mos) 1 0] + 0.115}] [expr {$y + 0.2}]
 }
 
-# cascode replica resistor: two 8.6 um segments in series
+# cascode replica resistor: bottom end to the ring; the top end comes down on metal2 to the
+# replica's source strip, which is shorter than the resistor
 set rx [segment_x $n_x(xrnc) 0]
 rect metal1 [expr {$rx - 0.125}] [expr {$row + 0.3}] [expr {$rx + 0.125}] [expr {$row + 1.0}]
-rect metal1 [expr {$rx - 0.125}] [expr {$row + 12.0}] [expr {$rx + 0.955}] [expr {$row + 13.0}]
-set rx [segment_x $n_x(xrnc) 1]
-rect metal1 [expr {$rx - 0.125}] [expr {$row + 1.3}] [expr {[strip_x $n_x(xnc_rep) 1 0] + 0.115}] [expr {$row + 1.8}]
+set y [expr {$row + 8.6 + 3.3}]
+set sy [expr {$row + 1.6}]
+set s0 [strip_x $n_x(xnc_rep) 1 0]
+via_at $rx $y
+wire metal2 $rx $y $rx $sy
+wire metal2 $rx $sy $s0 $sy
+via_at $s0 $sy
 
 # NMOS gate contacts: fingers joined, and the drain tied in where the device is a diode
 proc nmos_gate {name w nf diode} {
@@ -205,7 +210,7 @@ proc nmos_gate {name w nf diode} {
     return [expr {$y1 + 0.115}]
 }
 nmos_gate xnf_diode 6 1 1
-nmos_gate xnc_rep 11.4 2 1
+nmos_gate xnc_rep 2.6 1 1
 set gate_ref [nmos_gate xref 11.4 1 1]
 set gate_pt [nmos_gate xpt_sink 9.5 3 0]
 set gate_pf [nmos_gate xpf_sink 11.4 1 0]
@@ -213,14 +218,6 @@ set gate_pf [nmos_gate xpf_sink 11.4 1 0]
 # follower sink diode source to the ring
 set sx [strip_x $n_x(xnf_diode) 1 0]
 rect metal1 [expr {$sx - 0.115}] [expr {$row + 0.3}] [expr {$sx + 0.115}] [expr {$row + 0.8}]
-
-# cascode replica: both source strips
-set y [expr {$row + 10.5}]
-set s0 [strip_x $n_x(xnc_rep) 1 0]
-set s2 [strip_x $n_x(xnc_rep) 1 2]
-via_at $s0 $y
-via_at $s2 $y
-wire metal2 $s0 $y $s2 $y
 
 # tail sink: sources and drains on their own metal2 bars
 set s0 [strip_x $n_x(xpt_sink) 1 0]

@@ -66,38 +66,42 @@ The figures below are from the CI run (`.ci/run`, which calls `make check`). Eve
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Range ratio, high over low transimpedance, untrimmed | at least 4.9, at most 5.1 | 4.9295 | ss_hot | extracted layout | met |
-| Range ratio under mismatch, every fixed-seed sample, untrimmed | at least 4.9, at most 5.1 | 4.9375 | tt sample 2 | extracted layout | met |
-| High-range -3 dB bandwidth, 33 pF sensor | at least 40 MHz | 50.375 MHz | ss_hot | extracted layout | met |
-| Low-range -3 dB bandwidth, 33 pF sensor | at least 120 MHz | 74.442 MHz | ff_hot | extracted layout | missed (stretch) |
-| High-range input-referred noise at 10 MHz, 33 pF sensor, from .noise | at most 10 pA/rtHz | 8.6914 pA/rtHz | ff_hot | extracted layout | met |
-| Phase margin of the input loop, sensor 10 to 100 pF | at least 55 deg | 64.439 deg | ff_cold, 10 pF | extracted layout | met |
-| Phase margin of the super source follower loop, 0.5 pF load | at least 55 deg | 67.382 deg | ff_hot, low range, 300 uA drawn from Y | extracted layout | met |
-| Output at the end of each gap of the 10 ns / 20 ns train, share of peak, full scale in both ranges (60 and 300 uA, 0.5 ns edges) | at most 15 % | 11.295 % | ss_hot | extracted layout | met |
-| Deviation from a linear fit, 0 to 60 uA, high range, share of full scale | at most 3 % | 0.13042 % | ff_hot | extracted layout | met |
-| Deviation from a linear fit, 0 to 300 uA, low range, share of full scale | at most 3 % | 0.17338 % | ss_hot | extracted layout | met |
-| Power at 1.8 V and 27 C | at most 8 mW | 6.3603 mW | tt | extracted layout | met |
-| Output DC level under mismatch, sigma (30 mV at 3 sigma), untrimmed | at most 10 mV | 5.5463 mV | tt, sigma of 30 samples | extracted layout | met (stretch) |
-| Pulse charge over nominal transimpedance, 1 to 30 ns, both ranges, RANGE switched in the run | at least 0.9, at most 1.1 | 0.95112 | tt | extracted layout | met |
-| Pulse charge over nominal transimpedance, 7 ns pulse, each range | at least 0.75, at most 1.25 | 0.79817 | ff_cold | extracted layout | met |
-| Output within 5 mV of its final level after the supply ramp | at most 5 us | 2.1643 us | ss_hot | extracted layout | met |
-| Model against transistors, input-referred noise at 10 MHz | at most 15 % | 0.73581 % | ss_hot | model against extracted layout | met |
+| Range ratio, high over low transimpedance, untrimmed | at least 4.9, at most 5.1 | 4.9293 | ss_hot | extracted layout | met |
+| Range ratio under mismatch, every fixed-seed sample, untrimmed | at least 4.9, at most 5.1 | 4.93 | tt sample 6 | extracted layout | met |
+| High-range -3 dB bandwidth, 33 pF sensor | at least 40 MHz | 52.636 MHz | ss_hot | extracted layout | met |
+| Low-range -3 dB bandwidth, 33 pF sensor | at least 120 MHz | 74.478 MHz | ff_hot | extracted layout | missed (stretch) |
+| High-range input-referred noise at 10 MHz, 33 pF sensor, from .noise | at most 10 pA/rtHz | 8.6831 pA/rtHz | ff_hot | extracted layout | met |
+| Phase margin of the input loop, sensor 10 to 100 pF | at least 55 deg | 64.315 deg | ff_cold, 10 pF | extracted layout | met |
+| Phase margin of the super source follower loop, 0.5 pF load | at least 55 deg | 67.383 deg | ff_hot, low range, 300 uA drawn from Y | extracted layout | met |
+| Output at the end of each gap of the 10 ns / 20 ns train, share of peak, full scale in both ranges (60 and 300 uA, 0.5 ns edges) | at most 15 % | 11.095 % | ss_hot | extracted layout | met |
+| Deviation from a linear fit, 0 to 60 uA, high range, share of full scale | at most 3 % | 0.13033 % | ff_hot | extracted layout | met |
+| Deviation from a linear fit, 0 to 300 uA, low range, share of full scale | at most 3 % | 0.17301 % | ss_hot | extracted layout | met |
+| Power at 1.8 V and 27 C | at most 8 mW | 6.3594 mW | tt | extracted layout | met |
+| Output DC level under mismatch, sigma (30 mV at 3 sigma), untrimmed | at most 10 mV | 7.43 mV | tt, sigma of 30 samples | extracted layout | met (stretch) |
+| Pulse charge over nominal transimpedance, 1 to 30 ns, both ranges, RANGE switched in the run | at least 0.9, at most 1.1 | 0.9512 | tt | extracted layout | met |
+| Pulse charge over nominal transimpedance, 7 ns pulse, each range | at least 0.75, at most 1.25 | 0.79809 | ff_cold | extracted layout | met |
+| Output within 5 mV of its final level after the supply ramp | at most 5 us | 2.1647 us | ss_hot | extracted layout | met |
+| Model against transistors, input-referred noise at 10 MHz | at most 15 % | 0.72338 % | ss_hot | model against extracted layout | met |
 
 The follower row's bench runs both ranges, with no current and with full-scale current drawn from Y (60 uA in the high range, 300 uA in the low range). Its worst case is the low range at full scale; the high range keeps 94.3 deg or more.
 
-The crossings configuration holds five rows at five crossings of the specification's ranges that the locked corners leave out, also on the extracted core:
+The output DC level's sigma comes from 30 fixed seeds, whose mismatch draws follow the extracted netlist's device order, so it moves when the drawing changes. Over 200 seeds (one-off operating-point runs of the idle bench's circuit at tt on the extracted core, not part of CI) it is 5.98 mV.
+
+The crossings configuration holds five rows at six crossings of the specification's ranges that the locked corners leave out, also on the extracted core:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| High-range -3 dB bandwidth, 33 pF sensor, at the crossings | at least 40 MHz | 55.393 MHz | tt_hot_lowv | met |
-| Range ratio at the crossings | at least 4.9, at most 5.1 | 4.92 | ss_hot_rlow | met |
-| Input loop phase margin, sensor 10 to 100 pF, at the crossings | at least 55 deg | 56.989 deg | ss_cold_highv, 10 pF | met |
-| Train residual at the crossings, full scale in both ranges (60 and 300 uA, 0.5 ns edges) | at most 15 % | 9.8674 % | ff_hot_lowv | met |
-| Follower loop phase margin, both ranges at rest and at full scale, at the crossings | at least 55 deg | 65.681 deg | ss_hot_rlow, low range, 300 uA drawn from Y | met |
+| High-range -3 dB bandwidth, 33 pF sensor, at the crossings | at least 40 MHz | 49.066 MHz | ff_hot_rhigh | met |
+| Range ratio at the crossings | at least 4.9, at most 5.1 | 4.921 | ss_hot_rlow | met |
+| Input loop phase margin, sensor 10 to 100 pF, at the crossings | at least 55 deg | 57.314 deg | ss_cold_highv, 10 pF | met |
+| Train residual at the crossings, full scale in both ranges (60 and 300 uA, 0.5 ns edges) | at most 15 % | 12.404 % | ff_hot_rhigh | met |
+| Follower loop phase margin, both ranges at rest and at full scale, at the crossings | at least 55 deg | 65.703 deg | ss_hot_rlow, low range, 300 uA drawn from Y | met |
 
-Each drawn cell also has a configuration of its own with DRC, LVS, extraction and one row. All seven pass in the CI run: the leaves' rows (bias currents, Y impedance, mirror gain, string ratio and follower gain), y_offset on rx_core (22.5 mV at worst, ff_hot, limit 30) and the 7 ns pulse on rx_channel read at Z alone (0.79817 at ff_cold). doc/leaf_crossings.md records the leaves' rows at the crossings, where the string alone misses its own 4.95 limit with 4.936 at slow, hot transistors with low resistors.
+The crossing ff_hot_rhigh is fast transistors at 1.9 V and 125 C with resistors and capacitors high; it sets the worst bandwidth and train residual (full scale in the high range), and its other rows give a range ratio of 4.952, a loop margin of at least 81.1 deg and a follower margin of at least 78.3 deg.
 
-The pulse bench also prints the ringing of the 7 ns pulse, measured against the level that the pulse would give at DC through the nominal 5 kOhm or 1 kOhm, so the resistors' own spread shows up as overshoot at ss corners. In the CI run the low range overshoots by at most 30.6% (ss_hot) and undershoots below its baseline by at most 4.4% (tt), and the high range overshoots by at most 7.2% (ss_hot) and undershoots by at most 1.0% (ff_cold). Against its own transimpedance at 1 MHz (ac bench of the same run, extracted layout) the low range's pulse peaks 23% above its DC level at tt (0.974 kOhm) and 18% at ss_cold (1.08 kOhm). The mirror's cascode gate follows M within the pulse, and the charge that its sources give up reaches X while the pulse is still on.
+Each drawn cell also has a configuration of its own with DRC, LVS, extraction and one row. All seven pass in the CI run: the leaves' rows (bias currents, Y impedance, mirror gain, string ratio and follower gain), y_offset on rx_core (22.5 mV at worst, ff_hot, limit 30) and the 7 ns pulse on rx_channel read at Z alone (0.79809 at ff_cold). doc/leaf_crossings.md records the leaves' rows at the crossings, where the string alone misses its own 4.95 limit with 4.936 at slow, hot transistors with low resistors.
+
+The pulse bench also prints the ringing of the 7 ns pulse, measured against the level that the pulse would give at DC through the nominal 5 kOhm or 1 kOhm, so the resistors' own spread shows up as overshoot at ss corners. In the CI run the low range overshoots by at most 30.6% (ss_hot) and undershoots below its baseline by at most 4.4% (tt), and the high range overshoots by at most 7.5% (ss_hot) and undershoots by at most 1.2% (ff_cold). Against its own transimpedance at 1 MHz (ac bench of the same run, extracted layout) the low range's pulse peaks 23% above its DC level at tt (0.974 kOhm) and 18% at ss_cold (1.08 kOhm). The mirror's cascode gate follows M within the pulse, and the charge that its sources give up reaches X while the pulse is still on.
 
 ![Transimpedance over frequency at tt, ss_hot and ff_cold](doc/plots/transimpedance.png)
 
@@ -123,15 +127,15 @@ P_beta and P_alpha are the -3 dB frequencies of the measured gains, as the paper
 
 | Corner | Noise at 10 MHz, model (pA/rtHz) | Transistors | Error | Zt at 1 MHz, model / transistors (kOhm) | High-range bandwidth, model / transistors (MHz) |
 |---|---|---|---|---|---|
-| tt | 7.295 | 7.333 | 0.52 % | 4.824 / 4.826 | 64.7 / 72.6 |
-| ss_cold | 6.407 | 6.428 | 0.32 % | 5.331 / 5.334 | 60.6 / 65.7 |
-| ss_hot | 8.206 | 8.267 | 0.74 % | 5.769 / 5.772 | 46.7 / 50.4 |
-| ff_cold | 6.683 | 6.707 | 0.36 % | 4.023 / 4.025 | 82.5 / 95.2 |
-| ff_hot | 8.651 | 8.691 | 0.46 % | 4.313 / 4.315 | 53.1 / 60.6 |
+| tt | 7.267 | 7.305 | 0.52 % | 4.822 / 4.825 | 65.5 / 73.4 |
+| ss_cold | 6.357 | 6.380 | 0.35 % | 5.327 / 5.329 | 60.8 / 65.7 |
+| ss_hot | 8.184 | 8.244 | 0.72 % | 5.769 / 5.772 | 48.5 / 52.5 |
+| ff_cold | 6.652 | 6.677 | 0.37 % | 4.022 / 4.024 | 82.9 / 95.3 |
+| ff_hot | 8.643 | 8.683 | 0.46 % | 4.313 / 4.315 | 53.6 / 61.4 |
 
 These are from the model bench in the CI run on the extracted core. The noise and the transimpedance agree closely. The model's bandwidth is 7 to 13 % low, because the current gain with a 33 pF sensor stays flat up to its -3 dB point and then falls fast, which a single pole cannot follow. The records' walk is smaller than the channel's on transistors, so it is no bound for a timing budget.
 
-`make model` runs the bench at the five corners and then scripts/records.py, which drives the model with trapezoid pulses of 1, 7, 15 and 30 ns (0.5 ns edges) at sensors of 10 to 100 pF in both ranges, and adds 200 noise records a case, each shaped by the model's output density from a fixed seed. Walk is the shift of the 30 mV threshold crossing between a pulse whose peak is twice the threshold and a full-scale one, and jitter is the spread of the crossing time. In the model's records from `make model` on the extracted core's port runs, at tt with 33 pF and 7 ns pulses the high range gives a walk of 1.64 ns and a jitter of 153 ps at the small pulse (35 ps at full scale). A 1 ns pulse cannot reach twice the threshold at full scale with large sensors, since its charge is too small for the bandwidth, so 28 of the 240 cases are listed as failing in the datasheet.
+`make model` runs the bench at the five corners and then scripts/records.py, which drives the model with trapezoid pulses of 1, 7, 15 and 30 ns (0.5 ns edges) at sensors of 10 to 100 pF in both ranges, and adds 200 noise records a case, each shaped by the model's output density from a fixed seed. Walk is the shift of the 30 mV threshold crossing between a pulse whose peak is twice the threshold and a full-scale one, and jitter is the spread of the crossing time. In the model's records from `make model` on the extracted core's port runs, at tt with 33 pF and 7 ns pulses the high range gives a walk of 1.63 ns and a jitter of 155 ps at the small pulse (35 ps at full scale). A 1 ns pulse cannot reach twice the threshold at full scale with large sensors, since its charge is too small for the bandwidth, so 28 of the 240 cases are listed as failing in the datasheet.
 
 doc/datasheet.md is generated by `make datasheet` from the CI run's tables, the model's records and a supply-rejection run (benches/psr.sp). It holds the rows with their worst corners, the port parameters, supply rejection (3.1 uA/V at 1 MHz and 37 uA/V at 10 MHz at tt, as sensor current for 1 V on VDD, extracted layout, `signoff sim signoff/mamut_rx.toml psr` in `make datasheet`), ringing in both ranges, the records and the plots.
 
@@ -176,18 +180,18 @@ The pixel's rows are project rows in signoff/mamut_rx_pixel.toml, run on the ext
 | Pulses with a wrong HIT count, codes 2, 10 and 31, RANGE switched in the run | 0 | 0 | every corner |
 | Threshold, code 2 | 1.44 to 2.56 uA | 1.682 uA (range 1.682 to 2.232) | ss_cold |
 | Threshold, code 10 | 9.2 to 10.8 uA | 10.574 uA (range 9.699 to 10.574) | ff_hot |
-| Threshold, code 31 | 29.57 to 32.43 uA | 30.464 uA (range 30.464 to 31.383) | ss_cold |
+| Threshold, code 31 | 29.57 to 32.43 uA | 30.311 uA (range 30.311 to 31.383) | ss_cold |
 | First correct HIT after EN rises, none before | 2 us | 1.410 us | ss_hot |
 | First correct HIT after the end of a 1 us supply ramp, none before | 2 us | 1.409 us | ss_cold |
-| Kickback of the HIT edges at Z | 2 mV | 0.358 mV | ff_hot |
-| High-range bandwidth, rx_disc as Z's only load | at least 40 MHz | 49.3 MHz | ss_hot |
-| Train residual, full scale in both ranges (60 and 300 uA, 0.5 ns edges), rx_disc as Z's only load | 15 % | 11.94 % | ss_hot |
+| Kickback of the HIT edges at Z | 2 mV | 0.357 mV | ff_hot |
+| High-range bandwidth, rx_disc as Z's only load | at least 40 MHz | 51.5 MHz | ss_hot |
+| Train residual, full scale in both ranges (60 and 300 uA, 0.5 ns edges), rx_disc as Z's only load | 15 % | 11.73 % | ss_hot |
 
 The power-up row holds for the 1 us ramp of VDD and VDDD that benches/acquire_power.sp drives, with IBIAS and VREF present from the start, and its time runs from the end of that ramp. After the supply comes up, HIT stays low until the discriminator's bias line has settled, which is longer than the one-shot's 1 us. After a 10 ns supply ramp the first HIT comes later than 2 us, and the row fails: 2.11 us after the ramp at tt, in a one-off run of the extracted pixel with benches/acquire_power.sp's ramps set to 10 ns and its pulses starting 0.1 us after the ramp (not part of CI), with no HIT before it.
 
-At the five crossings the extracted pixel's train residual, with the same full-scale train, is at most 10.53 % (ff_hot_lowv), met (`signoff run signoff/mamut_rx_pixel_crossings.toml`, the same run as CI).
+At the six crossings the extracted pixel's train residual, with the same full-scale train, is at most 13.06 % (ff_hot_rhigh: fast transistors, 1.9 V, 125 C, resistors and capacitors high, in the high range), met (`signoff run signoff/mamut_rx_pixel_crossings.toml`, the same run as CI).
 
-On its own configuration (signoff/rx_pixel.toml) the extracted pixel draws 6.691 mW at tt with no signal, against 7.2 mW. rx_disc's own configuration (signoff/rx_disc.toml) runs it alone on its extraction: 0.329 mW at tt (limit 0.6), met. Its delay at 10 mV of overdrive is 1.93 to 3.15 ns against 2 ns, and its threshold offset under mismatch is 5.22 mV sigma at tt against 2.5 mV. Both are missed and stand in signoff/pending, with the attempts in doc/attempts.md. On the schematic the delay is 1.09 to 1.88 ns, and the wiring on the comparator's output stage adds about 1 ns after extraction. ZB moves by at most 0.005 mV between code 0 and code 31, the holder's offset is 0.28 to 0.36 mV, and the kick of a HIT edge at ZB is 0.97 to 1.31 mV (disc bench of the same run).
+On its own configuration (signoff/rx_pixel.toml) the extracted pixel draws 6.690 mW at tt with no signal, against 7.2 mW. rx_disc's own configuration (signoff/rx_disc.toml) runs it alone on its extraction: 0.329 mW at tt (limit 0.6), met. Its delay at 10 mV of overdrive is 1.93 to 3.15 ns against 2 ns, and its threshold offset under mismatch is 5.22 mV sigma at tt against 2.5 mV. Both are missed and stand in signoff/pending, with the attempts in doc/attempts.md. On the schematic the delay is 1.09 to 1.88 ns, and the wiring on the comparator's output stage adds about 1 ns after extraction. ZB moves by at most 0.005 mV between code 0 and code 31, the holder's offset is 0.28 to 0.36 mV, and the kick of a HIT edge at ZB is 0.97 to 1.31 mV (disc bench of the same run).
 
 The walk bench gives, on the extracted pixel at tt (`signoff sim signoff/mamut_rx_pixel.toml walk --corner tt`), code 6 and 7 ns pulses into 33 pF: a walk of 2.91 ns between a pulse of twice the threshold (8.46 ns from its start to HIT) and full scale (5.55 ns), 1.16 mV rms of noise at Z, and a jitter of 186 ps for the small pulse and 17 ps at full scale. The jitter figures are estimates, the rms noise at Z from .noise above 100 kHz over Z's slope where HIT fires, because ngspice's devices are silent in a transient.
 
@@ -214,11 +218,11 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | Configuration | What it judges |
 |---|---|
 | signoff/mamut_rx.toml | every row of the specification on the extracted rx_core at the five locked corners, the mismatch samples, the model bench, and three planted faults: the follower's n-well on VDD in the netlist and the layout (caught by the pulse row), the load mirror's degeneration shorted to VSS in the netlist and the layout, which raises the model's Y-port voltage noise (caught by the noise row), and the mirror's cascode units drawn drain-out (caught by the train residual) |
-| signoff/mamut_rx_crossings.toml | bandwidth, range ratio, input loop phase margin, train residual and follower loop phase margin on the extracted rx_core at five crossings: slow transistors at 125 C with low resistors, fast at -40 C with high resistors, fast and hot at 1.7 V, typical and hot at 1.7 V, slow and cold at 1.9 V |
+| signoff/mamut_rx_crossings.toml | bandwidth, range ratio, input loop phase margin, train residual and follower loop phase margin on the extracted rx_core at six crossings: slow transistors at 125 C with low resistors, fast at -40 C and fast at 125 C (1.9 V) with high resistors, fast and hot at 1.7 V, typical and hot at 1.7 V, slow and cold at 1.9 V |
 | signoff/rx_core.toml | DRC, LVS and extraction of the whole core, and the offset of Y at rest |
 | signoff/rx_channel.toml | DRC, LVS and extraction of the top cell, and the 7 ns pulse read at Z alone |
 | signoff/mamut_rx_pixel.toml | the pixel's rows on the extracted rx_pixel at the five locked corners |
-| signoff/mamut_rx_pixel_crossings.toml | the pixel's train residual on the extracted rx_pixel at the five crossings |
+| signoff/mamut_rx_pixel_crossings.toml | the pixel's train residual on the extracted rx_pixel at the six crossings |
 | signoff/rx_pixel.toml | DRC, LVS and extraction of the pixel, and its power at tt |
 | signoff/rx_disc.toml | DRC, LVS and extraction of rx_disc, its delay at both ends of Z's dark level, its offset under mismatch and its power |
 | signoff/rx_bias.toml, rx_input.toml, rx_mirror.toml, rx_range.toml, rx_follower.toml | each leaf drawn as its own cell with one row on that leaf alone, at the locked corners (`-D corners=crossings` runs the crossings) |

@@ -27,7 +27,7 @@ At ff_hot the lvt mirror's VSG at 370 uA is only about 0.69 V, and it must hold 
 
 None closes the window, and each narrower split puts the cascode at rest into triode instead. The mirror input and output sit at the same VSD through the matched cascodes, so the copy holds in triode, and linearity_low is 0.12% at ff_hot in the CI run. The circuit is kept as built, since attempt 3 adds 50% to the cascode capacitance on X for 0.04 V.
 
-The cascodes later went from 480/1.5 to 320/1.5 to lighten X after extraction (doc/failures.md, train residual after extraction). The cascode gate's follower and its sink later doubled, which left its level shift where it was (doc/failures.md, low-range train at full scale). `make size` now gives -0.178 V for the mirror input at ff_hot and 300 uA, 0.004 V at rest, and -0.008 V at ss_cold and 300 uA. The copy still holds, with linearity_low at 0.17% at worst on the extracted core, and the full-scale low-range train leaves at most 1.5% at the locked corners and 2.7% at the crossings (ff_hot_lowv; CI runs of signoff/mamut_rx.toml and signoff/mamut_rx_crossings.toml, extracted).
+The cascodes later went from 480/1.5 to 320/1.5 to lighten X after extraction (doc/failures.md, train residual after extraction). The cascode gate's follower and its sink later doubled, which left its level shift where it was (doc/failures.md, low-range train at full scale). `make size` now gives -0.178 V for the mirror input at ff_hot and 300 uA, 0.004 V at rest, and -0.007 V at ss_cold and 300 uA. The copy still holds, with linearity_low at 0.17% at worst on the extracted core, and the full-scale low-range train leaves at most 1.6% at the locked corners and 2.6% at the crossings (ff_hot_lowv; CI runs of signoff/mamut_rx.toml and signoff/mamut_rx_crossings.toml, extracted).
 
 ## Threshold offset under mismatch (rx_disc:spec:disc_offset)
 

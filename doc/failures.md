@@ -137,3 +137,23 @@ Attempts on the extracted core, with the compensation's values edited into its n
 | 3.45 kOhm (0p35, l=2.5), MIM 8 x 12.5 | 67.4 deg | 11.3 % | 50.4 MHz |
 
 The last is drawn: the narrow resistor fits the bottom row's height, and the MIM reaches north over the input device on metal3. Each degree costs about 0.1 % of train residual, because a slower follower bootstraps the input device's gate capacitance less at X. On the drawn and extracted core (`signoff run signoff/mamut_rx.toml`) the follower keeps 67.4 deg at ff_hot, low range, 300 uA, and 94.3 deg or more in the high range; the train residual is 11.3 % (ss_hot) and bw_high 50.4 MHz (ss_hot). The crossings configuration now also runs the follower bench: 65.7 deg at slow, hot transistors with low resistors. The schematic's X pole in `make size` now reads Cx as 0.28 pF at ss_hot (0.24 before), and the 7 ns low-range pulse peaks 23 % above its own DC level at tt and 18 % at ss_cold (pulse and ac benches of the same run), against 24 % at ss_cold before.
+
+## High range at fast transistors, 125 C and high resistors
+At fast transistors, 1.9 V and 125 C with resistors and capacitors high, a crossing that the crossing set lacked, the extracted core gave a high-range bandwidth of 38.8 MHz and a full-scale train residual of 14.8 % (`signoff sim signoff/mamut_rx_crossings.toml ac train --corner ff_hot_rhigh` on the core as it was).
+
+The cascode line's replica sat over 18 kOhm, twice the reference's resistor, so its drop grew with the resistors and with temperature twice as fast as the sinks' 2.7 kOhm. With high resistors at 125 C the sink drains rose to 0.50 V, and the X sink cascode, with X at rest near 0.61 V, held 0.10 V against a VDSAT of 0.15 V. In triode its gate-drain capacitance (about 30 fF per 15 um unit) loaded X: the pole from M to X fell to 52 MHz (ac run with probes at M and X, extracted).
+
+Attempts on the extracted core at that crossing, the replica and its resistor edited into the netlist (bandwidth from the ac deck at the crossing; margins are VDS - VDSAT of the X sink cascode and the X sink from an operating point at each of the locked corners and crossings):
+
+| Change | bw_high | Worst cascode margin | Worst sink margin |
+|---|---|---|---|
+| as built, 18 kOhm, replica 22.8/1 | 38.8 MHz | -0.044 V (ff_hot_rhigh) | 0.010 V (ss_hot_rlow) |
+| 13.7 kOhm, replica 22.8/1 | 52.7 MHz | 0.055 V | -0.052 V (ss_hot_rlow) |
+| 9 kOhm, replica 2.2/1 (two fingers) | 46.0 MHz | 0.001 V | 0.035 V (ss_cold) |
+| 9 kOhm, replica 3.0/1 (two fingers) | 51.3 MHz | 0.040 V | 0.003 V (ss_cold) |
+
+A shorter resistor alone only trades the cascode for the sink, because the drop still over-tracks the resistors. The drawn fix copies the reference's resistor (l=8.6, 9 kOhm), so the drop tracks the sinks' degeneration, and narrows the replica to one 2.6/1 finger, so its VGS exceeds the cascode's by a share of VDSAT that grows at 125 C as the sinks' VDSAT does. Extracted, the X sink cascode keeps 0.021 V at that crossing and the sinks 0.005 V at ss_cold, the thinnest points; the split moves with supply as well as temperature, and no replica width or resistor gave both more than about 0.012 V.
+
+On the drawn core (`signoff run` of signoff/mamut_rx_crossings.toml and mamut_rx_pixel_crossings.toml) the new crossing gives 49.1 MHz and 12.4 %, and the pixel's train 13.1 %. At the locked corners bw_high rose to 52.6 MHz and the train residual fell to 11.1 % (ss_hot), where the cascode's margin grew from 0.045 to 0.072 V and the model bench's C_x fell from 289 to 262 fF. z_dc_sigma read 7.43 mV against 5.55 before. The extracted netlist's devices come in a new order, so the 30 fixed seeds draw new mismatch; over 200 seeds (operating point at tt, same decks) the sigma is 5.54 mV before and 5.98 mV after.
+
+The threshold bench then gave 1.53 uA at code 2 at ss_cold, against 1.68. Its bisection ran each try from the operating point solved with the last try's state as the starting guess, and after a fired try the one-shot settled with HIT at 0.78 V, so the next try fired at a lower height. Each try now resets the circuit first, and both the former and the new pixel give 1.68 uA there.
