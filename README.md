@@ -211,7 +211,7 @@ make datasheet
 
 The benches are plain ngspice decks that write raw files. benches/post.py turns them into the signed-off figures with the tested code in mamut_rx/measure.py (bandwidth, ratio, phase margin from Middlebrook's two injections, train residual, pulse charge, ringing and settling time), and it refuses a run whose output had not settled before the first pulse.
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Magic and the SKY130 PDK under `$PDK_ROOT`; `make plots` also needs matplotlib and the klayout module (`$PYTHON_EXE`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason. CI (.ci/run) installs the Python packages it needs (numpy, matplotlib, pytest) and runs `make check`, which took about 36 minutes on 8 cores in the last run on a clean clone (13.7 minutes of it the pixel's rows at the locked corners and 2.6 minutes its train at the crossings).
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Magic and the SKY130 PDK under `$PDK_ROOT`; `make plots` also needs matplotlib and the klayout module (`$PYTHON_EXE`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason. CI (.ci/run) installs the Python packages it needs (numpy, matplotlib, pytest) and runs `make check`, which took about 29 minutes on 8 cores in the last run on a clean clone (10.3 minutes of it the pixel's rows at the locked corners and 2.0 minutes its train at the crossings).
 
 ## Sign-off configurations
 
